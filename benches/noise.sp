@@ -1,0 +1,173 @@
+dowsecv noise estimate in the transfer phase
+
+.include ../cells/dowsecv.spice
+.include environment.spi
+
+* static transfer phase: clk low, adc tracking
+vclk clk_source 0 0
+rclk clk_source clk 1k
+vadc_track adc_track 0 {vdd}
+vadc_track_b adc_track_b 0 0
+vadc_reset adc_reset 0 0
+vadc_reset_b adc_reset_b 0 {vdd}
+vdeflection deflection 0 0
+xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
++ gain4 gain3 gain2 gain1 gain0 dowsecv
+
+* the summing node and the clamp island have no dc path in transfer; these noiseless bench
+* resistors give them one far below the band
+rbench_feedback mass xdut.ota_out 1g noisy=0
+rbench_island out vcom_source 1g noisy=0
+
+* .noise needs an input with an ac value; the figure uses only the output
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1meg noisy=0
+
+* the kit gives a fully-on nfet_g5v0d10v5 negative channel noise; a 1 A injection across each
+* such switch in the signal path gives the transimpedance to the ota output, so that the
+* estimate can put 4kT gds in its place
+.param switch0=0 switch1=0 switch2=0 switch3=0 switch4=0 switch5=0 switch6=0 switch7=0 switch8=0 switch9=0 switch10=0 switch11=0 switch12=0 switch13=0
+iswitch0 top vn dc 0 ac {switch0}
+iswitch1 xdut.xcore.trim vn dc 0 ac {switch1}
+iswitch2 xdut.xcore.xarray.gain_plate4 xdut.ota_out dc 0 ac {switch2}
+iswitch3 xdut.xcore.xarray.gain_plate0 0 dc 0 ac {switch3}
+iswitch4 xdut.xcore.xarray.gain_plate1 0 dc 0 ac {switch4}
+iswitch5 xdut.xcore.xarray.gain_plate2 0 dc 0 ac {switch5}
+iswitch6 xdut.xcore.xarray.gain_plate3 0 dc 0 ac {switch6}
+iswitch7 xdut.xcore.xarray.offset_plate0 0 dc 0 ac {switch7}
+iswitch8 xdut.xcore.xarray.offset_plate1 0 dc 0 ac {switch8}
+iswitch9 xdut.xcore.xarray.offset_plate2 0 dc 0 ac {switch9}
+iswitch10 xdut.xcore.xarray.offset_plate3 0 dc 0 ac {switch10}
+iswitch11 xdut.xcore.xarray.offset_plate4 0 dc 0 ac {switch11}
+iswitch12 xdut.xcore.xsample.clamp_node out dc 0 ac {switch12}
+iswitch13 out adc dc 0 ac {switch13}
+
+.control
+op
+let level = v(xdut.ota_out) - v(vcom_source)
+let level_mv = level*1000
+echo "ota_level_mv = $&level_mv"
+if abs(level) > 0.2
+  echo "Error: ota output sits $&level V from vcom, the noise figure would be meaningless"
+  quit 1
+end
+set filetype=ascii
+set sqrnoise
+noise v(xdut.ota_out) vnoise_input dec 20 10 100meg 1
+setplot noise1
+write noise.raw all
+
+alterparam switch0=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xexcitation.xtop_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xexcitation.xtop_n.raw h2 gds
+alterparam switch0=0
+
+alterparam switch1=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xexcitation.xtrim_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xexcitation.xtrim_n.raw h2 gds
+alterparam switch1=0
+
+alterparam switch2=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_tg_n4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xgain_tg_n4.raw h2 gds
+alterparam switch2=0
+
+alterparam switch3=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xgain_off0.raw h2 gds
+alterparam switch3=0
+
+alterparam switch4=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xgain_off1.raw h2 gds
+alterparam switch4=0
+
+alterparam switch5=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xgain_off2.raw h2 gds
+alterparam switch5=0
+
+alterparam switch6=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xgain_off3.raw h2 gds
+alterparam switch6=0
+
+alterparam switch7=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xofs_off0.raw h2 gds
+alterparam switch7=0
+
+alterparam switch8=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xofs_off1.raw h2 gds
+alterparam switch8=0
+
+alterparam switch9=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xofs_off2.raw h2 gds
+alterparam switch9=0
+
+alterparam switch10=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xofs_off3.raw h2 gds
+alterparam switch10=0
+
+alterparam switch11=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray.xofs_off4.raw h2 gds
+alterparam switch11=0
+
+alterparam switch12=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xdut.xcore.xsample.xhold_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xsample.xhold_n.raw h2 gds
+alterparam switch12=0
+
+alterparam switch13=1
+reset
+ac dec 20 10 100meg
+let h2 = mag(v(xdut.ota_out))^2
+let gds = 0*h2 + @m.xadc_track_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xadc_track_n.raw h2 gds
+alterparam switch13=0
+.endc
+
+.end

@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each failure met while the circuits and benches were built, with its cause and the fix that was
+taken. Figures are from schematic simulations in ngspice 45 unless a note says otherwise.
+
+OTA
+---
+
+Too slow and too noisy at ff_hot
+   The first cut had a 5 pF Miller capacitor, a 40 uA tail and a 40/10 input pair. GBW at ff_hot
+   was about 3.5 MHz (a 0.51 us transfer time constant) and the folded noise estimate at the OTA
+   output was 2.02 uV/rtHz. The Miller capacitor was raised to 8.3 pF, the tail to 70 uA and the
+   pair to 60/7 (420 um2 each).
+
+Load and bias noise
+   The PMOS loads made about 22 % of the noise and the bias chain about 12 %. The loads now run
+   at a higher overdrive (44/3), and the tail, the second-stage sink and their reference diode
+   carry poly source resistors in the same ratio, which cuts the bias noise they pass on by about
+   five.
+
+PMOS cascode close to the triode edge
+   After the load change the output-side PMOS cascode kept only 0.05 V of margin at ff_hot. The
+   triode device of the bias_p stack was widened, which lowers the drop across the loads from
+   0.75 V to 0.59 V at ff_hot.
+
+Slow settling tail from a bias filter
+   A 200 kohm and 2.7 pF filter on the sink gate picked up the output swing and left a 150 uV tail
+   with a time constant of about 1 us, so settling to 1e-4 took 5.35 us at tt. The filter was
+   removed in favour of the source degeneration above.
+
+Tail biased straight from ibias
+   The reference diode's noise reached the output as common-mode leakage, 4.5 % of the total. The
+   tail went back on the degenerated bias_n.
+
+Trim and feedback array
+-----------------------
+
+Reset switch at ff_hot
+   With a 36 um PMOS the reset switch measured 294 ohm at ff_hot, just under the 300 ohm budget.
+   It is 40 um now: 238 ohm at tt, 221 ohm at ss_cold and 273 ohm at ff_hot.
+
+Benches and measurement
+-----------------------
+
+alterparam with several values
+   ``alterparam a=1 b=2`` on one line applied only the first value, so code 31 read the same as
+   code 16. Every bench and the trim procedure give one alterparam per line.
+
+Vectors of a finished analysis
+   A vector made with ``let`` belongs to the analysis that made it and is lost after the next
+   ``ac``. The trim_dnl bench copies each value into a plot of its own before the next run.
+
+A moving sensor plate with no AC response
+   A behavioural current ``i = ddt(C(x) v)`` conserves charge in a transient but linearises to
+   zero in .ac and .noise. The bench sensor is a charge-based capacitor ``q = C(x) v`` instead,
+   which is right in both.
+
+.noise aborted with no convergence
+   .noise stopped with "Too many iterations without convergence" even after a clean operating
+   point, because its input source (vcom) had no AC value. The noise deck names a separate input
+   source with an AC value; the figure uses only the output spectrum.
+
+.noise without contributions
+   Without the points-per-summary argument .noise gives only the total, so the estimator refused
+   every listed switch as missing, as it must. The deck now asks for the per-generator spectra.
+
+Measures in the control block
+   Results of dot-measures did not exist as vectors in the control block of the phases deck. The
+   deck now measures in the control block, with the levels and times handed over from sources.
+
+A trim process that never quit
+   ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
+   The session sets noaskquit and closes its input after quit.

@@ -1,0 +1,1 @@
+"""Trim procedure and measurements of the dowsecv capacitance-to-voltage readout."""

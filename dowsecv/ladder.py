@@ -1,0 +1,35 @@
+"""Straight-line fit of a transfer ladder: sensitivity, offset and nonlinearity."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass
+class LadderFit:
+    sensitivity: float    # V/F
+    offset: float         # V at zero input, measured
+    intercept: float      # V, of the fitted line
+    nonlinearity: float   # largest deviation from the line as a share of the fitted span
+
+
+def fit_ladder(points):
+    """points maps input capacitance (F) to output (V, relative to vcom); input zero must be present.
+
+    The span is the fitted line's swing over the inputs, and the offset is the point measured at
+    zero input, not the intercept.
+    """
+    if len(points) < 3:
+        raise ValueError("a ladder needs at least three points")
+    inputs = np.array(sorted(points), dtype=float)
+    outputs = np.array([points[x] for x in sorted(points)], dtype=float)
+    if not np.all(np.isfinite(outputs)) or not np.all(np.isfinite(inputs)):
+        raise ValueError("ladder point is not finite")
+    if 0.0 not in points:
+        raise ValueError("ladder has no point at zero input")
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    span = abs(slope) * (inputs[-1] - inputs[0])
+    if span < 1e-6:
+        raise ValueError("ladder output does not move")
+    deviation = np.max(np.abs(outputs - (slope * inputs + intercept)))
+    return LadderFit(float(slope), float(points[0.0]), float(intercept), float(deviation / span))

@@ -1,0 +1,154 @@
+"""Folded input-referred noise estimate of the correlated double sampler, from .noise.
+
+ngspice has no periodic noise analysis, so the figure is an estimate: the ota output spectrum of the
+static transfer configuration is weighted by the CDS response 4 sin^2(pi f dt), folded into the
+first Nyquist band, and the sampled kT/C terms of the clamp and the hold are added.
+"""
+
+import argparse
+import glob
+import os
+import sys
+
+import numpy as np
+
+from .raw import read_raw
+
+BOLTZMANN = 1.380649e-23
+SWITCH_TERM = ".msky130_fd_pr__nfet_g5v0d10v5.id"
+
+
+def leaf_terms(vectors):
+    """Per-generator output noise vectors (V^2/Hz), leaving out each device's own sum."""
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    return {name: vectors[name] for name in names
+            if not any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)}
+
+
+def switch_name(term):
+    """Instance path of an nfet_g5v0d10v5 from its channel noise vector name."""
+    if not term.endswith(SWITCH_TERM) or not term.startswith("onoise.m."):
+        return None
+    return term[len("onoise.m."):-len(SWITCH_TERM)]
+
+
+def spectrum(vectors, switches, kelvin, stray_share=0.01):
+    """Total ota output PSD with every negative term of the kit's nfet channel noise handled.
+
+    switches maps an instance path to (transimpedance^2 from its drain-source current to the ota
+    output, its on-state gds), both on the noise frequency grid; their channel term is replaced by
+    4kT gds |Z|^2. Any other negative nfet channel term (logic pull-downs, far from the signal) is
+    taken at its magnitude and may not exceed stray_share of the total at any frequency. A nan, or
+    a negative term of any other kind, is an error.
+    Returns the PSD, the switches replaced, the listed switches left as the kit gives them, and the
+    stray terms taken at their magnitude.
+    """
+    frequency = np.real(vectors["frequency"])
+    total = np.zeros_like(frequency)
+    stray = np.zeros_like(frequency)
+    replaced, strays = [], []
+    for name, values in sorted(leaf_terms(vectors).items()):
+        values = np.real(values)
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"noise term {name} is nan or infinite")
+        device = switch_name(name)
+        if device in switches:
+            transfer, gds = switches[device]
+            if np.any(~np.isfinite(transfer)) or not np.isfinite(gds) or gds <= 0:
+                raise ValueError(f"switch {device}: transfer or gds is not usable")
+            total += 4 * BOLTZMANN * kelvin * gds * transfer
+            replaced.append(device)
+            continue
+        if np.all(values >= 0):
+            total += values
+            continue
+        if device is None:
+            raise ValueError(f"negative noise term {name} is not an nfet channel term")
+        stray += np.abs(values)
+        strays.append(device)
+    total += stray
+    if np.any(stray > stray_share * total):
+        raise ValueError(f"negative channel terms of {', '.join(strays)} exceed {stray_share:.0%} of the "
+                         "total; list their switches")
+    return total, replaced, sorted(set(switches) - set(replaced)), strays
+
+
+def cds_integral(frequency, psd, dt, low=10.0, high=100e6, points_per_lobe=64):
+    """Integral of psd(f) 4 sin^2(pi f dt) df from low to high, psd interpolated in log-log.
+
+    The sine lobes are 1/dt wide, so the grid is made fine in f rather than reusing the
+    logarithmic .noise grid, which would alias them.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.size < 2 or np.any(psd <= 0) or not np.all(np.isfinite(psd)):
+        raise ValueError("spectrum must be positive and finite")
+    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise ValueError("spectrum does not cover the band")
+    step = 1.0 / (dt * points_per_lobe)
+    fine = np.concatenate([np.geomspace(low, min(step, high), 200), np.arange(step, high, step), [high]])
+    fine = np.unique(fine[(fine >= low) & (fine <= high)])
+    density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(psd)))
+    weighted = density * 4 * np.sin(np.pi * fine * dt) ** 2
+    return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(fine)))
+
+
+def folded_density(frequency, psd, k, fs, dt, kelvin, c_clamp, c_hold, c_adc):
+    """One-sided output PSD (V^2/Hz) at low frequency of the sampled CDS difference."""
+    continuous = k * k * (2 / fs) * cds_integral(frequency, psd, dt)
+    clamp = BOLTZMANN * kelvin * c_clamp / (c_clamp + c_adc) ** 2
+    hold = BOLTZMANN * kelvin / (c_hold + c_adc)
+    return continuous + (2 / fs) * (clamp + hold)
+
+
+def run_spectrum(folder, kelvin, noise_file="noise.raw", switch_files="switch.*.raw"):
+    """The corrected ota output PSD of one noise bench run folder."""
+    vectors = read_raw(os.path.join(folder, noise_file))
+    frequency = np.real(vectors["frequency"])
+    switches = {}
+    for path in sorted(glob.glob(os.path.join(folder, switch_files))):
+        device = os.path.basename(path)[len("switch."):-len(".raw")]
+        data = read_raw(path)
+        if not np.allclose(np.real(data["frequency"]), frequency, rtol=1e-9):
+            raise ValueError(f"{path}: frequency grid differs from the noise run")
+        switches[device] = (np.real(data["h2"]), float(np.real(data["gds"])[0]))
+    return (frequency, *spectrum(vectors, switches, kelvin))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="folded input-referred noise estimate")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--noise", default="noise.raw")
+    parser.add_argument("--switches", default="switch.*.raw")
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    parser.add_argument("--fs", type=float, default=62.5e3)
+    parser.add_argument("--dt", type=float, default=6e-6, help="time between the two samples")
+    parser.add_argument("--k", type=float, default=0.89, help="clamp-to-adc charge sharing gain")
+    parser.add_argument("--sensitivity", type=float, default=0.5e12, help="V/F after gain trim")
+    parser.add_argument("--c-clamp", type=float, default=16.3e-12)
+    parser.add_argument("--c-hold", type=float, default=1e-12)
+    parser.add_argument("--c-adc", type=float, default=2e-12)
+    args = parser.parse_args(argv)
+    if not np.isfinite(args.temp):
+        raise SystemExit("no temperature: give --temp or SIGNOFF_TEMP")
+    kelvin = args.temp + 273.15
+
+    frequency, psd, replaced, unused, strays = run_spectrum(args.folder, kelvin, args.noise, args.switches)
+    for device in replaced:
+        print(f"note: channel noise of fully-on switch {device} replaced by 4kT gds |Z|^2")
+    for device in unused:
+        print(f"note: listed switch {device} is missing from the noise run")
+    for device in strays:
+        print(f"note: negative channel noise of {device} taken at its magnitude")
+    if unused:
+        raise SystemExit("a listed switch has no noise term")
+    density = folded_density(frequency, psd, args.k, args.fs, args.dt, kelvin,
+                             args.c_clamp, args.c_hold, args.c_adc)
+    at_100 = float(np.exp(np.interp(np.log(100.0), np.log(frequency), np.log(psd))))
+    print(f"ota_output_density_100hz_uv_rthz = {np.sqrt(at_100) * 1e6:.4f}")
+    print(f"output_noise_uv_rthz = {np.sqrt(density) * 1e6:.4f}")
+    print(f"input_noise_af_rthz = {np.sqrt(density) / args.sensitivity * 1e18:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Datasheet curves from the run folders of a signoff run; writes small PNG files."""
+
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .dnl import read_codes, signed_charge  # noqa: E402
+from .ladder import fit_ladder  # noqa: E402
+from .noise import run_spectrum  # noqa: E402
+from .trim import LADDER  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TEMPERATURE = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
+LADDER_POINT = re.compile(r"^@@point offset=(\S+) gain=(\S+) deflection=(\S+) held=(\S+) prior=\S+")
+
+
+def ladder_points(log, vcom=2.5):
+    """The last ladder of a transfer log: five points at the final codes."""
+    points = [match.groups() for match in map(LADDER_POINT.match, open(log)) if match]
+    if len(points) < len(LADDER):
+        raise ValueError(f"{log}: no complete ladder")
+    return {float(deflection) * 1e-12: float(held) - vcom for _, _, deflection, held in points[-len(LADDER):]}
+
+
+def figure():
+    fig, axis = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def save(fig, folder, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, name))
+    plt.close(fig)
+
+
+def transfer(runs, folder):
+    fig, axis = figure()
+    residual_axis = axis.twinx()
+    for corner in CORNERS:
+        points = ladder_points(os.path.join(runs, "transfer", corner, "transfer.log"))
+        fit = fit_ladder(points)
+        inputs = np.array(sorted(points))
+        outputs = np.array([points[x] for x in inputs])
+        line, = axis.plot(inputs * 1e12, outputs * 1e3, "o-", label=f"{corner}, {fit.sensitivity * 1e-9:.1f} mV/pF")
+        residual = outputs - (fit.sensitivity * inputs + fit.intercept)
+        residual_axis.plot(inputs * 1e12, residual * 1e3, "x--", color=line.get_color(), alpha=0.6)
+    axis.set_xlabel("C_T - C_B about rest (pF)")
+    axis.set_ylabel("out - vcom (mV)")
+    residual_axis.set_ylabel("deviation from the line (mV), dashed")
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("trimmed transfer, schematic", fontsize=9)
+    save(fig, folder, "transfer.png")
+
+
+def noise(runs, folder):
+    fig, axis = figure()
+    for corner in CORNERS:
+        frequency, psd, *_ = run_spectrum(os.path.join(runs, "noise", corner), TEMPERATURE[corner] + 273.15)
+        axis.loglog(frequency, np.sqrt(psd) * 1e9, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("ota output noise (nV/rtHz)")
+    axis.set_title("transfer phase, switch channel noise corrected, schematic", fontsize=9)
+    axis.legend(fontsize=7)
+    save(fig, folder, "noise.png")
+
+
+def loop(runs, folder):
+    fig, axis = figure()
+    phase_axis = axis.twinx()
+    for corner in CORNERS:
+        for state, style in (("reset", "-"), ("transfer", "--")):
+            data = np.loadtxt(os.path.join(runs, "loop", corner, f"loop_{state}.dat"))
+            line, = axis.semilogx(data[:, 0], data[:, 1], style, label=f"{corner} {state}")
+            phase_axis.semilogx(data[:, 0], data[:, 3], style, color=line.get_color(), alpha=0.35)
+    axis.axhline(0, color="black", linewidth=0.6)
+    axis.set_ylim(-40, 140)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("loop phase (deg), faint")
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("loop gain at the ota output, schematic", fontsize=9)
+    save(fig, folder, "loop.png")
+
+
+def trim_array(runs, folder):
+    fig, axis = figure()
+    codes, charge = signed_charge(read_codes(os.path.join(runs, "trim_dnl", "tt_sample_1", "trim_charge.dat")))
+    lsb = (charge[-1] - charge[0]) / (codes[-1] - codes[0])
+    axis.plot(codes[1:], np.diff(charge) / lsb - 1, "o", markersize=3)
+    axis.set_xlabel("signed offset code (step ending at)")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title(f"offset trim, LSB {lsb * 1e15:.2f} fF, mismatch sample 1, schematic", fontsize=9)
+    save(fig, folder, "trim_dnl.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet curves from a signoff run")
+    parser.add_argument("run", help="build/signoff/NAME, whose spec folder holds the bench runs")
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    runs = os.path.join(args.run, "spec")
+    os.makedirs(args.folder, exist_ok=True)
+    for plot in (transfer, noise, loop, trim_array):
+        plot(runs, args.folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+from scipy.special import sici
+
+from dowsecv import noise
+from dowsecv.raw import read_raw
+
+DT = 6e-6
+LOW, HIGH = 10.0, 100e6
+
+
+def white_and_flicker(frequency, white, corner):
+    return white * (1 + corner / frequency)
+
+
+def test_white_plus_flicker_known_answer():
+    frequency = np.geomspace(LOW, HIGH, 141)
+    white, corner = 1e-14, 20e3
+    a = np.pi * DT
+    white_part = 2 * (HIGH - LOW) - (np.sin(2 * a * HIGH) - np.sin(2 * a * LOW)) / (2 * a)
+    flicker_part = 2 * (np.log(HIGH / LOW) - (sici(2 * a * HIGH)[1] - sici(2 * a * LOW)[1]))
+    expected = white * white_part + white * corner * flicker_part
+    result = noise.cds_integral(frequency, white_and_flicker(frequency, white, corner), DT)
+    assert result == pytest.approx(expected, rel=2e-3)
+
+
+def test_folded_density_adds_kt_over_c():
+    frequency = np.geomspace(LOW, HIGH, 41)
+    quiet = np.full_like(frequency, 1e-40)
+    density = noise.folded_density(frequency, quiet, 0.89, 62.5e3, DT, 300.0, 16e-12, 1e-12, 2e-12)
+    kt = noise.BOLTZMANN * 300.0
+    assert density == pytest.approx((2 / 62.5e3) * (kt * 16e-12 / 18e-12 ** 2 + kt / 3e-12), rel=1e-6)
+
+
+def vectors_with(term_values):
+    frequency = np.geomspace(LOW, HIGH, 5)
+    vectors = {"frequency": frequency, "onoise_spectrum": np.ones(5),
+               "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5": np.ones(5)}
+    vectors.update({name: np.full(5, value) for name, value in term_values.items()})
+    return vectors
+
+
+SWITCH = "onoise.m.xdut.xs.msky130_fd_pr__nfet_g5v0d10v5.id"
+
+
+def test_negative_switch_term_replaced():
+    vectors = vectors_with({"onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 2e-15, SWITCH: -3e-16,
+                            "onoise.m.xdut.xs.msky130_fd_pr__nfet_g5v0d10v5": 1.0})
+    transfer = np.full(5, 1e6)
+    total, replaced, missing, strays = noise.spectrum(vectors, {"xdut.xs": (transfer, 1e-3)}, 300.0)
+    assert replaced == ["xdut.xs"] and missing == [] and strays == []
+    assert total == pytest.approx(2e-15 + 4 * noise.BOLTZMANN * 300.0 * 1e-3 * 1e6)
+
+
+@pytest.mark.parametrize("value", [-3e-16, float("nan")])
+def test_large_unlisted_negative_or_nan_fails(value):
+    with pytest.raises(ValueError):
+        noise.spectrum(vectors_with({"onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 1e-15, SWITCH: value}),
+                       {}, 300.0)
+
+
+def test_small_stray_taken_at_magnitude():
+    vectors = vectors_with({"onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 1e-15, SWITCH: -2e-18})
+    total, replaced, missing, strays = noise.spectrum(vectors, {}, 300.0)
+    assert total == pytest.approx(1.002e-15)
+    assert strays == ["xdut.xs"]
+
+
+def test_negative_resistor_term_fails():
+    with pytest.raises(ValueError):
+        noise.spectrum(vectors_with({"onoise_r.xr.rbody_thermal": -1e-20,
+                                     "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 1e-15}), {}, 300.0)
+
+
+def test_device_sums_are_not_counted_twice():
+    vectors = vectors_with({"onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 2e-15,
+                            "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.1overf": 1e-15,
+                            "onoise_r.xr.rbody": 5.0, "onoise_r.xr.rbody_thermal": 4e-16})
+    total, _, _, _ = noise.spectrum(vectors, {}, 300.0)
+    assert total == pytest.approx(3.4e-15)
+
+
+def test_band_not_covered():
+    frequency = np.geomspace(100.0, HIGH, 41)
+    with pytest.raises(ValueError):
+        noise.cds_integral(frequency, np.ones_like(frequency), DT)
+
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_raw_reader():
+    vectors = read_raw(CASES / "noise_small.raw")
+    assert list(vectors) == ["frequency", "onoise_spectrum", "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id"]
+    assert vectors["frequency"][1] == 100.0
+    assert np.isnan(vectors["onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id"][2])
+
+
+@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_garbled.raw"])
+def test_raw_reader_refuses(name):
+    with pytest.raises(ValueError):
+        read_raw(CASES / name)
