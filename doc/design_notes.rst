@@ -33,6 +33,19 @@ Tail biased straight from ibias
    The reference diode's noise reached the output as common-mode leakage, 4.5 % of the total. The
    tail went back on the degenerated bias_n.
 
+Phase generator
+---------------
+
+Edges kicked onto ibias
+   With the local mirror gates tied straight to ibias, every switching edge kicked the shared bias
+   line by 55 mV peak to peak through the gate-drain capacitance of the mirror drains, which swing
+   over the whole supply. A 112 kohm poly resistor and a 0.8 pF MIM now filter the local bias, and
+   the kicks are 0.9 to 2.7 mV. A smaller first filter (56 kohm, 0.4 pF) still left about 4 mV.
+
+t_settle off centre
+   The first cut gave 2.08 us at tt. The timer plates went from 22 to 21.6 um, which centres it at
+   2.00 us.
+
 Trim and feedback array
 -----------------------
 
@@ -42,6 +55,13 @@ Reset switch at ff_hot
 
 Benches and measurement
 -----------------------
+
+A hold fault that did not fail
+   The first planted hold fault decoded the hold phase from ``late`` alone, so that the hold
+   opened together with the plates' return. The function bench still read 489.6 mV/pF, because the
+   ADC is released at clk rising and the hold capacitor had already been isolated within a gate
+   delay of the return. The planted fault now keeps the hold closed through the reset half, which
+   resets the hold capacitor every period and takes the sensitivity to 461 mV/pF.
 
 alterparam with several values
    ``alterparam a=1 b=2`` on one line applied only the first value, so code 31 read the same as
