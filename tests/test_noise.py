@@ -90,13 +90,13 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def test_raw_reader():
-    vectors = read_raw(CASES / "noise_small.raw")
+    vectors = read_raw(CASES / "noise_small.txt")
     assert list(vectors) == ["frequency", "onoise_spectrum", "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id"]
     assert vectors["frequency"][1] == 100.0
     assert np.isnan(vectors["onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id"][2])
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_garbled.raw"])
+@pytest.mark.parametrize("name", ["noise_truncated.txt", "noise_garbled.txt"])
 def test_raw_reader_refuses(name):
     with pytest.raises(ValueError):
         read_raw(CASES / name)
