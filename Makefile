@@ -7,7 +7,7 @@ all: test
 
 # trim the macro at the typical corner and print its figures
 trim:
-	signoff sim $(CONFIG) transfer --corner tt
+	signoff sim $(CONFIG) transfer --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

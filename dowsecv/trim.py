@@ -136,9 +136,10 @@ def read_points(lines, settle):
 class Bench:
     """The transfer deck in one ngspice process; every point is a fresh transient."""
 
-    def __init__(self, deck, periods, vcom, settle=2e-3, log=None):
+    def __init__(self, deck, periods, period, vcom, settle=2e-3, log=None):
         self.session = Session(deck, log=log)
         self.periods = periods
+        self.period = period
         self.vcom = vcom
         self.settle = settle
         self.session.run(["save v(adc)"])
@@ -149,7 +150,7 @@ class Bench:
 
     def measure_many(self, points):
         lines = []
-        period = 16e-6
+        period = self.period
         for point in points:
             commands = [f"alterparam gain_code={point.gain}", f"alterparam offset_code={point.offset}",
                         f"alterparam deflection_pf={point.deflection * 1e12:.6g}", "reset",
@@ -195,6 +196,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "5.0")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     parser.add_argument("--vcom", type=float, default=float(os.environ.get("SIGNOFF_VCOM", "2.5")))
+    parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "62.5e3")))
     parser.add_argument("--imbalance", default="300f", help="rest c_top - c_bot of the bench sensor")
     parser.add_argument("--periods", type=int, default=4, help="clock periods simulated per point")
     parser.add_argument("--trim-only", action="store_true")
@@ -207,7 +209,7 @@ def main(argv=None):
     write_deck(deck, os.path.abspath(args.header), os.path.abspath(args.netlist), root, args.imbalance)
 
     with open(os.path.join(folder, "transfer.log"), "w") as log:
-        bench = Bench(deck, args.periods, args.vcom, log=log)
+        bench = Bench(deck, args.periods, 1 / args.fclk, args.vcom, log=log)
         try:
             bench.condition(5.0, 27)
             result = trim(bench.measure_many)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.special import sici
@@ -86,7 +88,7 @@ def test_band_not_covered():
         noise.cds_integral(frequency, np.ones_like(frequency), DT)
 
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def test_raw_reader():
