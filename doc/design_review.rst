@@ -21,7 +21,7 @@ the cases at the end of the table.
        OTA's non-inverting input. That positive feedback costs about 10 degrees of phase margin,
        enough to take a design with 60 degrees at tt below 50.
      - blocks pm_reset
-     - At least 10 kohm in the clamp path (a res_high_po of about 13 kohm, 12 kohm at res low, in
+     - At least 10 kohm in the clamp path (a res_high_po of about 14 kohm, 12 kohm at res low, in
        series with the clamp switch). Every bench feeds vcom through 500 ohm.
      - ``loop`` bench, probe at the OTA output with vcom behind 500 ohm; ``pm_reset`` at every
        corner

@@ -28,7 +28,7 @@ capacitor are set by a Python trim procedure at 27 C.
 | excitation | plate drivers (PMOS to vp, NMOS to vn) and the offset-trim driver, whose phase follows offset[5] |
 | ota | NMOS-input telescopic cascode, PMOS common-source second stage, 8.3 pF Miller capacitor with a poly nulling resistor |
 | cap_array | C_f base (3.97 pF), gain bits of 36 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch |
-| cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through 13 kohm, hold switch, hold capacitor (1 pF) |
+| cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF) |
 
 cells/dowsecv.spice wires the blocks and carries the estimated wire loads. Pins, timing and
 electrical tables are in doc/datasheet.rst.
