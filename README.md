@@ -86,8 +86,9 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/, th
     python3 -m pip install -r requirements.txt && make test
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
-cores the whole run took 308 s, of which `signoff run` spent 277 s on the benches and 20 s on the
-planted faults; the transfer bench, at about 4 minutes a trim, sets that time.
+cores a whole run took 308 s and 346 s in two runs, of which `signoff run` spent about 280 s on the
+benches and 20 s on the planted faults; the transfer bench, at about 4 minutes a trim, sets that
+time.
 
 ## Layout of the project
 
