@@ -146,18 +146,18 @@ class Bench:
 
     def condition(self, vdd, temp):
         self.session.run([f"alterparam vdd={vdd}", "reset", f"option temp={temp}"])
-        self.vdd, self.temp = vdd, temp
+        self.temp = temp
 
     def measure_many(self, points):
         lines = []
-        period = self.period
+        period, count = self.period, self.periods
         for point in points:
             commands = [f"alterparam gain_code={point.gain}", f"alterparam offset_code={point.offset}",
                         f"alterparam deflection_pf={point.deflection * 1e12:.6g}", "reset",
                         f"option temp={self.temp}",
-                        f"tran 200n {self.periods * period + 40e-9:.6g}",
-                        f"meas tran held find v(adc) at={self.periods * period + 20e-9:.6g}",
-                        f"meas tran prior find v(adc) at={(self.periods - 1) * period + 20e-9:.6g}",
+                        f"tran 200n {count * period + 40e-9:.6g}",
+                        f"meas tran held find v(adc) at={count * period + 20e-9:.6g}",
+                        f"meas tran prior find v(adc) at={(count - 1) * period + 20e-9:.6g}",
                         f"echo @@point offset={point.offset} gain={point.gain} "
                         f"deflection={point.deflection * 1e12:.6g} held=$&held prior=$&prior",
                         "destroy all"]
