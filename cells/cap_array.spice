@@ -1,14 +1,10 @@
 .subckt cap_array vdd vss mass ota_out trim rst rst_b gain4 gain3 gain2 gain1 gain0 ofs4 ofs3 ofs2 ofs1 ofs0
 
-* four equal plates; re-centre C_f by base_cap alone
-.param base_cap=3.97p
-.param base_side={sqrt(base_cap/8f)-0.15}
-
-* feedback base
-xbase0 mass ota_out sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
-xbase1 mass ota_out sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
-xbase2 mass ota_out sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
-xbase3 mass ota_out sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
+* feedback base, four plates of about 0.93 pF; C_f is re-centred by their side alone
+xbase0 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
+xbase1 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
+xbase2 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
+xbase3 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
 
 * reset switch
 xreset_p mass rst_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4  $ carries the switch at 2.5 V
@@ -36,29 +32,29 @@ xofs_inv_p3 ofs3_b ofs3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2
 xofs_inv_n4 ofs4_b ofs4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofs_inv_p4 ofs4_b ofs4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* gain bits, 36 fF steps
+* gain bits, 34.1 fF steps, 0.8 % of the centred C_f
 * switch widths keep each bit's series rc under 5 ns across the output swing
-xgain_cap0 mass gain_plate0 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09
+xgain_cap0 mass gain_plate0 sky130_fd_pr__cap_mim_m3_1 w=3.98 l=3.98
 xgain_tg_n0 gain_plate0 gain0 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_tg_p0 gain_plate0 gain0_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_off0 gain_plate0 gain0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xgain_cap1 mass gain_plate1 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xgain_cap1 mass gain_plate1 sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69
 xgain_tg_n1 gain_plate1 gain1 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_tg_p1 gain_plate1 gain1_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_off1 gain_plate1 gain1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xgain_cap2 mass gain_plate2 sky130_fd_pr__cap_mim_m3_1 w=8.335 l=8.335
+xgain_cap2 mass gain_plate2 sky130_fd_pr__cap_mim_m3_1 w=8.11 l=8.11
 xgain_tg_n2 gain_plate2 gain2 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_tg_p2 gain_plate2 gain2_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.64 l=0.5 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xgain_off2 gain_plate2 gain2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xgain_cap3 mass gain_plate3 sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+xgain_cap3 mass gain_plate3 sky130_fd_pr__cap_mim_m3_1 w=11.53 l=11.53
 xgain_tg_n3 gain_plate3 gain3 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xgain_tg_p3 gain_plate3 gain3_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xgain_off3 gain_plate3 gain3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xgain_cap4 mass gain_plate4 sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
+xgain_cap4 mass gain_plate4 sky130_fd_pr__cap_mim_m3_1 w=16.37 l=16.37
 xgain_tg_n4 gain_plate4 gain4 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgain_tg_p4 gain_plate4 gain4_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xgain_off4 gain_plate4 gain4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

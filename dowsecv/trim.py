@@ -18,7 +18,7 @@ GAIN_BITS = 5
 MID_GAIN = 16
 TARGET = 0.5e12            # V/F, 500 mV/pF
 STEP = 1e-12               # two-point step, F
-BASE_STEPS = 3.97e-12 / 36e-15   # C_base in gain steps
+BASE_STEPS = 3.719e-12 / 34.1e-15   # C_base in gain steps
 LADDER = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12)
 
 

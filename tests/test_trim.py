@@ -7,7 +7,7 @@ from dowsecv.ngspice import SimulationError
 from dowsecv.trim import Point, read_points
 
 UNIT = 20e-15
-STEP = 36e-15
+STEP = 34.1e-15
 
 
 def synthetic(imbalance=300e-15, mim=1.0, right_gain=20, sign=1.0):
