@@ -30,7 +30,6 @@ meas tran clamp_to_pr trig v(xdut.xcore.clamp) val=$&edge fall=1 td=$&fall targ 
 meas tran clamp_to_pr_b trig v(xdut.xcore.clamp) val=$&edge fall=1 td=$&fall targ v(xdut.xcore.pr_b) val=$&edge rise=1 td=$&fall
 meas tran top_to_vn trig v(xdut.xcore.pr_b) val=$&edge rise=1 td=$&fall targ v(xdut.xcore.pt) val=$&edge rise=1 td=$&fall
 meas tran bot_to_vp trig v(xdut.xcore.pr) val=$&edge fall=1 td=$&fall targ v(xdut.xcore.pt_b) val=$&edge fall=1 td=$&fall
-meas tran pr_to_hold trig v(xdut.xcore.pr) val=$&edge fall=1 td=$&fall targ v(xdut.xcore.hold) val=$&edge rise=1 td=$&fall
 meas tran reset_open trig v(clk) val=$&edge fall=1 td=$&fall targ v(xdut.xcore.rst) val=$&edge fall=1 td=$&fall
 * clk rising
 meas tran hold_to_pt trig v(xdut.xcore.hold) val=$&edge fall=1 td=$&rise targ v(xdut.xcore.pt) val=$&edge fall=1 td=$&rise
@@ -38,19 +37,19 @@ meas tran top_to_vp trig v(xdut.xcore.pt) val=$&edge fall=1 td=$&rise targ v(xdu
 meas tran bot_to_vn trig v(xdut.xcore.pt_b) val=$&edge rise=1 td=$&rise targ v(xdut.xcore.pr) val=$&edge rise=1 td=$&rise
 meas tran pt_to_reset trig v(xdut.xcore.pt) val=$&edge fall=1 td=$&rise targ v(xdut.xcore.rst) val=$&edge rise=1 td=$&rise
 meas tran pt_to_clamp trig v(xdut.xcore.pt) val=$&edge fall=1 td=$&rise targ v(xdut.xcore.clamp) val=$&edge rise=1 td=$&rise
-meas tran window trig v(xdut.xcore.hold) val=$&edge rise=1 td=$&fall targ v(xdut.xcore.hold) val=$&edge fall=1 td=$&rise
+meas tran window trig v(xdut.xcore.pt) val=$&edge rise=1 td=$&fall targ v(xdut.xcore.hold) val=$&edge fall=1 td=$&rise
+meas tran drain trig v(clk) val=$&edge rise=1 td=$&rise targ v(xdut.xcore.hold) val=$&edge rise=1 td=$&rise
 
-let gaps = vector(10)
+let gaps = vector(9)
 let gaps[0] = clamp_to_pr
 let gaps[1] = clamp_to_pr_b
 let gaps[2] = top_to_vn
 let gaps[3] = bot_to_vp
-let gaps[4] = pr_to_hold
-let gaps[5] = hold_to_pt
-let gaps[6] = top_to_vp
-let gaps[7] = bot_to_vn
-let gaps[8] = pt_to_reset
-let gaps[9] = pt_to_clamp
+let gaps[4] = hold_to_pt
+let gaps[5] = top_to_vp
+let gaps[6] = bot_to_vn
+let gaps[7] = pt_to_reset
+let gaps[8] = pt_to_clamp
 let t_nov_min = vecmin(gaps)*1e9
 let t_nov_max = vecmax(gaps)*1e9
 echo "t_nov_ns = $&t_nov_min"
@@ -59,6 +58,8 @@ let t_settle_value = settle*1e6
 echo "t_settle_us = $&t_settle_value"
 let window_value = window*1e6
 echo "window_us = $&window_value"
+let drain_value = drain*1e6
+echo "t_drain_us = $&drain_value"
 .endc
 
 .end

@@ -34,6 +34,21 @@ xstretch_nb stretch_stack settled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xstretch_pa early clock_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstretch_pb early settled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
+* drain timer, started by early and reset through the transfer window
+* 1.8 times the settle timer's capacitance puts t_drain near 45 % of an 8 us high time
+xdrain_precharge drain_ramp early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrain_switch drain_ramp early drain_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrain_sink drain_tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrain_snap drain_tail drained vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_cap0 drain_ramp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xdrain_cap1 drain_ramp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xdrain_sense_n drain_raw drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_sense_p drain_raw drain_ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdrain_sharpen_n drained_b drain_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_sharpen_p drained_b drain_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdrain_out_n drained drained_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_out_p drained drained_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * first delay
 * a starved stage slows only its falling output, so the second one sits behind an inverter pair
 * and takes the other edge; 5 uA into each mim gives about 40 ns a delay
@@ -73,10 +88,11 @@ xsecond_out_n late second_fast_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 
 xsecond_out_p late second_fast_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phase logic
-xhold_logic_pa hold_decoded early hold_logic_stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xhold_logic_pb hold_logic_stack late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xhold_logic_na hold_decoded early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_logic_nb hold_decoded late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the hold closes once the drain timer trips and stays closed through the clamp opening
+xhold_logic_pa hold_decoded early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xhold_logic_pb hold_decoded drained_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xhold_logic_na hold_decoded early hold_logic_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_logic_nb hold_logic_stack drained_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtransfer_logic_pa transfer_decoded middle transfer_logic_stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtransfer_logic_pb transfer_logic_stack late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtransfer_logic_na transfer_decoded middle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

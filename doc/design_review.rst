@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by readers who had no part i
 worked from the specification, the plan and the locked limits alone. Each finding below came with a
 concrete failing case. The table keeps the case, its severity, the fix that was taken into the
 plan and the circuit, and the test or run that now covers it. A second reading of the plan added
-the cases at the end of the table.
+case 8, and a reading of the first cut's netlists and waveforms added cases 9 to 15.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,61 @@ the cases at the end of the table.
      - The trim and the offset measurement also run with C_B 300 fF above C_T.
      - ``transfer_reversed`` bench at tt: ``reversed_offset`` (within 15 mV) and ``reversed_code``
        (a positive code)
+   * - 9
+     - Function bench at tt: the first held sample after a +1 pF step was 28.6 mV short of the
+       settled 489.6 mV step and the second 1.7 mV short. Ch kept the last sample and shared it
+       with the clamp node when the hold closed, so every output carried 5.8 % of the one before
+       it and a vibration sensor's response bent with frequency.
+     - degrades function in use
+     - A drain timer in the phase generator closes the hold at t_drain, about 3.6 us after clk
+       rises, while the clamp and the reset switch are closed. Ch and ``out`` return to vcom and
+       the clamp samples them too, so k becomes Cc / (Cc + Cpx + Ch + C_adc), about 0.84.
+     - ``memory`` row on the function bench (first minus settled sample after the +1 pF step, at
+       most 0.5 % of the step) and ``ladder_memory`` on the transfer ladder, every corner;
+       ``t_drain`` row on the phases bench
+   * - 10
+     - Draining Ch at clk falling instead would push about 1 pC per volt of the last sample through
+       vcom's 500 ohm into the OTA's + input just after the reset opens, where the noise gain is
+       about 11. About 0.13 % of the last sample would survive at ff_hot.
+     - degrades margin
+     - The hold closes at 40 to 50 % of an 8 us high time, while the reset switch holds the OTA at
+       unity gain, and stays closed through the clamp opening.
+     - ``memory`` and ``ladder_memory`` rows at every corner and at the crossings
+   * - 11
+     - Once Ch is drained in the reset half, the first cut's planted fault (a hold kept closed
+       through the reset half) moves no figure, because the ADC has already been released at clk
+       rising.
+     - blocks the fault entry
+     - The planted fault now decodes the hold as in the first cut, closing after the clamp opens.
+     - ``hold_after_clamp`` fault fails ``memory`` (-5.8 % of the step at tt)
+   * - 12
+     - A memory check written against the settled sample fails at the 0 pF rung by construction,
+       where the settled value is the residual offset of a few mV.
+     - blocks the memory row
+     - The bound is on the first minus the settled sample, as a share of the step.
+     - ``memory``, ``ladder_memory``; ``tests/test_ladder.py``
+   * - 13
+     - The ladder ran as five separate transients from a fresh start, so it never showed what one
+       rung leaves in the next.
+     - degrades coverage
+     - After the trim the ladder runs as one transient, -2 to +2 pF in 1 pF steps applied in the
+       reset half, five periods a step. The last sample of each rung makes the fit and the first
+       sample after each step gives the memory.
+     - ``transfer`` bench; ``tests/test_trim.py`` with a synthetic ladder that keeps 5.8 % memory
+   * - 14
+     - The noise estimate divided by a fixed 500 mV/pF while the deck runs at mid-scale codes,
+       where the gain is 435 to 555 mV/pF, so it read 13 % low at ss_cold and 11 % high at ff_hot.
+       Referring it by an AC source on the sensor's deflection would read half the sampled gain.
+     - blocks noise (falsely)
+     - The noise deck measures its own referral gain with a test charge (Vp - Vn through 1 pF into
+       mass, read at 1 kHz and above), and takes k, dt and the capacitances from the run.
+     - ``noise`` bench; ``tests/test_noise.py`` with a gain other than 500 mV/pF
+   * - 15
+     - The first cut needed code 0 at ss_cold and 30 at ff_hot. The kit moves C_f by +-11.9 % and
+       0.8 % steps cover +-12.4 %, so the window was spent by the MIM corner alone and sat off
+       centre.
+     - degrades margin
+     - C_base re-centred at 3.72 pF with C_step of 34.1 fF, 0.8 % of the centred C_f. The trim
+       prints the fractional code and stops with an error outside -0.5 to 31.5.
+     - ``transfer`` prints ``gain_code_fraction`` at every corner and crossing;
+       ``tests/test_trim.py`` for the window check

@@ -33,3 +33,26 @@ def fit_ladder(points):
         raise ValueError("ladder output does not move")
     deviation = np.max(np.abs(outputs - (slope * inputs + intercept)))
     return LadderFit(float(slope), float(points[0.0]), float(intercept), float(deviation / span))
+
+
+def step_memory(rungs, order):
+    """Largest share of a step still missing (or overshot) in the first sample after it.
+
+    rungs maps each input to (first sample, last sample) of its dwell; order is the sequence in
+    which the inputs were applied. For every step after the first the share is
+    (first - last) / (last - last of the rung before), signed; the one of largest magnitude is
+    returned.
+    """
+    if len(order) < 2:
+        raise ValueError("memory needs at least two rungs")
+    missing = [x for x in order if x not in rungs]
+    if missing:
+        raise ValueError(f"no samples for inputs {missing}")
+    shares = []
+    for before, after in zip(order, order[1:]):
+        first, last = rungs[after]
+        step = last - rungs[before][1]
+        if not all(np.isfinite(value) for value in (first, last, step)) or abs(step) < 1e-6:
+            raise ValueError(f"step to {after} is not finite or does not move")
+        shares.append((first - last) / step)
+    return float(max(shares, key=abs))

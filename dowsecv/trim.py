@@ -1,7 +1,8 @@
 """Trim procedure: offset code by sign and successive approximation, then gain code from a step.
 
-Run as a command, it trims the macro at 27 C and 5.0 V in one ngspice process, then measures the
-transfer ladder at the corner in the same process, so that a mismatch sample keeps its draw.
+Run as a command, it trims the macro at 27 C and 5.0 V in one ngspice process, then runs the
+transfer ladder at the corner as one transient in the same process, so that a mismatch sample
+keeps its draw.
 """
 
 import argparse
@@ -10,7 +11,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from .ladder import fit_ladder
+from .ladder import fit_ladder, step_memory
 from .ngspice import Session, SimulationError, parse_value
 
 MAGNITUDE_BITS = 5
@@ -20,6 +21,12 @@ TARGET = 0.5e12            # V/F, 500 mV/pF
 STEP = 1e-12               # two-point step, F
 BASE_STEPS = 3.719e-12 / 34.1e-15   # C_base in gain steps
 LADDER = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12)
+DWELL = 5                  # periods a ladder rung
+WINDOW = (-0.5, 2 ** GAIN_BITS - 0.5)   # computed gain code that rounds into 0..31
+
+
+class TrimRangeError(SimulationError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -35,6 +42,7 @@ class TrimResult:
     gain_code: int
     offset_before: float       # V at code zero, gain 16
     sensitivity: float         # V/F at the chosen codes, trim conditions
+    gain_fraction: float       # code computed from the step at mid scale, before rounding
     points: dict = field(default_factory=dict)
 
 
@@ -85,8 +93,12 @@ def gain_miss(measured, gain):
 def trim_gain(measurements, offset):
     """Code from the step at mid scale, confirmed by a second step, neighbour tried on a miss."""
     measured = sensitivity(measurements, offset, MID_GAIN)
-    code = round((BASE_STEPS + MID_GAIN) * measured / TARGET - BASE_STEPS)
-    code = max(0, min(2 ** GAIN_BITS - 1, code))
+    fraction = (BASE_STEPS + MID_GAIN) * measured / TARGET - BASE_STEPS
+    if not WINDOW[0] <= fraction <= WINDOW[1]:
+        raise TrimRangeError(f"gain code {fraction:.2f} is outside the window {WINDOW[0]} to {WINDOW[1]}: "
+                             f"{measured * 1e-9:.1f} mV/pF at code {MID_GAIN} cannot be trimmed to "
+                             f"{TARGET * 1e-9:.0f} mV/pF")
+    code = max(0, min(2 ** GAIN_BITS - 1, round(fraction)))
     result = sensitivity(measurements, offset, code)
     miss = gain_miss(result, code)
     if abs(miss) > 0.5:
@@ -95,23 +107,32 @@ def trim_gain(measurements, offset):
             other = sensitivity(measurements, offset, neighbour)
             if abs(other - TARGET) < abs(result - TARGET):
                 code, result = neighbour, other
-    return code, result
+    return code, result, fraction
 
 
 def trim(measure_many):
     measurements = Measurements(measure_many)
     offset, before = trim_offset(measurements)
-    gain, result = trim_gain(measurements, offset)
-    return TrimResult(offset, gain, before, result, dict(measurements.known))
+    gain, result, fraction = trim_gain(measurements, offset)
+    return TrimResult(offset, gain, before, result, fraction, dict(measurements.known))
 
 
-def ladder(measure_many, offset, gain):
-    points = [Point(offset, gain, deflection) for deflection in LADDER]
-    results = Measurements(measure_many).get(*points)
-    return fit_ladder({point.deflection: value for point, value in zip(points, results)})
+def ladder(measure_rungs, offset, gain):
+    """Fit of the last sample of each rung, and the memory shown by the first sample after each step.
+
+    measure_rungs(offset, gain) returns {input: (first, last)} for the rungs of LADDER, applied in
+    that order in one transient.
+    """
+    rungs = measure_rungs(offset, gain)
+    missing = [x for x in LADDER if x not in rungs]
+    if missing:
+        raise SimulationError(f"ladder has no samples for {missing}")
+    fit = fit_ladder({x: rungs[x][1] for x in LADDER})
+    return fit, step_memory(rungs, LADDER)
 
 
 POINT = re.compile(r"^@@point\s+offset=(\S+)\s+gain=(\S+)\s+deflection=(\S+)\s+held=(\S+)\s+prior=(\S+)\s*$")
+RUNG = re.compile(r"^@@rung\s+deflection=(\S+)\s+first=(\S+)\s+last=(\S+)\s+prior=(\S+)\s*$")
 
 
 def read_points(lines, settle):
@@ -131,6 +152,25 @@ def read_points(lines, settle):
                                   "in the last period")
         results[Point(offset, gain, deflection)] = held
     return results
+
+
+def read_rungs(lines, settle):
+    """First and last held samples of each ladder rung from the @@rung lines."""
+    rungs = {}
+    for line in lines:
+        if not line.startswith("@@rung"):
+            continue
+        match = RUNG.match(line.strip())
+        if not match:
+            raise SimulationError(f"garbled rung line {line.strip()!r}")
+        deflection = round(parse_value(match.group(1)) * 1e-12, 18)
+        first, last, prior = (parse_value(match.group(index)) for index in (2, 3, 4))
+        if abs(last - prior) > settle:
+            raise SimulationError(f"rung {deflection}: output moved {last - prior:.4g} V in its last period")
+        if deflection in rungs:
+            raise SimulationError(f"rung {deflection} given twice")
+        rungs[deflection] = (first, last)
+    return rungs
 
 
 class Bench:
@@ -165,8 +205,34 @@ class Bench:
         raw = read_points(lines, self.settle)
         return {point: value - self.vcom for point, value in raw.items()}
 
+    def measure_rungs(self, offset, gain):
+        """The whole ladder in one transient; each step falls 2 us into a reset half."""
+        period = self.period
+        commands = [f"alterparam gain_code={gain}", f"alterparam offset_code={offset}",
+                    "alterparam deflection_pf=0", "alterparam ladder=1", "reset", f"option temp={self.temp}",
+                    f"tran 200n {DWELL * len(LADDER) * period + 40e-9:.6g}"]
+        for rung, deflection in enumerate(LADDER):
+            start = rung * DWELL
+            for name, periods in (("first", start + 1), ("last", start + DWELL), ("prior", start + DWELL - 1)):
+                commands.append(f"meas tran {name}{rung} find v(adc) at={periods * period + 20e-9:.6g}")
+            commands.append(f"echo @@rung deflection={deflection * 1e12:.6g} first=$&first{rung} "
+                            f"last=$&last{rung} prior=$&prior{rung}")
+        commands += ["destroy all", "alterparam ladder=0", "reset"]
+        rungs = read_rungs(self.session.run(commands), self.settle)
+        return {x: (first - self.vcom, last - self.vcom) for x, (first, last) in rungs.items()}
+
     def close(self):
         self.session.close()
+
+
+def ladder_profile(delay="2u", edge="100n"):
+    """PWL of the ladder in pF, scaled by the ladder parameter; rung r starts at r DWELL periods + delay."""
+    words = [f"0 {{{LADDER[0] * 1e12:g}*ladder}}"]
+    for rung in range(1, len(LADDER)):
+        start = f"{rung * DWELL}*period+{delay}"
+        words.append(f"{{{start}}} {{{LADDER[rung - 1] * 1e12:g}*ladder}}")
+        words.append(f"{{{start}+{edge}}} {{{LADDER[rung] * 1e12:g}*ladder}}")
+    return " ".join(words)
 
 
 def write_deck(path, header, netlist, root, imbalance):
@@ -180,8 +246,9 @@ def write_deck(path, header, netlist, root, imbalance):
 .include {root}/benches/environment.spi
 .include {root}/benches/clock.spi
 .param imbalance={imbalance}
-.param deflection_pf=0
-vdeflection deflection 0 {{deflection_pf}}
+.param deflection_pf=0 ladder=0
+vdeflection deflection ladder_level {{deflection_pf}}
+vladder ladder_level 0 pwl({ladder_profile()})
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
 + gain4 gain3 gain2 gain1 gain0 dowsecv
 .end
@@ -216,16 +283,18 @@ def main(argv=None):
             print(f"offset_before_trim_mv = {result.offset_before * 1e3:.3f}")
             print(f"offset_code = {result.offset_code}")
             print(f"gain_code = {result.gain_code}")
+            print(f"gain_code_fraction = {result.gain_fraction:.3f}")
             print(f"trim_sensitivity_mv_per_pf = {result.sensitivity * 1e-9:.3f}")
             if args.trim_only:
                 return 0
             bench.condition(args.vdd, args.temp)
-            fit = ladder(bench.measure_many, result.offset_code, result.gain_code)
+            fit, memory = ladder(bench.measure_rungs, result.offset_code, result.gain_code)
         finally:
             bench.close()
     print(f"sensitivity_mv_per_pf = {fit.sensitivity * 1e-9:.3f}")
     print(f"offset_mv = {fit.offset * 1e3:.3f}")
     print(f"nonlinearity_pct = {fit.nonlinearity * 100:.4f}")
+    print(f"memory_pct = {memory * 100:.4f}")
     return 0
 
 

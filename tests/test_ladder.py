@@ -1,6 +1,6 @@
 import pytest
 
-from dowsecv.ladder import fit_ladder
+from dowsecv.ladder import fit_ladder, step_memory
 
 INPUTS = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12)
 
@@ -41,3 +41,28 @@ def test_flat_or_broken():
         fit_ladder({x: 0.1 for x in INPUTS})
     with pytest.raises(ValueError):
         fit_ladder({**ladder(0.5e12, 0, 0), 1e-12: float("nan")})
+
+
+def test_memory_known_answer():
+    rungs = {0.0: (0.0, 0.0), 1.0: (0.49, 0.5), 2.0: (1.0, 1.0)}
+    assert step_memory(rungs, [0.0, 1.0, 2.0]) == pytest.approx(-0.02, rel=1e-9)
+
+
+def test_memory_picks_the_larger_share_in_either_order():
+    small, large = (0.497, 0.5), (1.01, 1.0)
+    one = step_memory({0.0: (0.0, 0.0), 1.0: small, 2.0: large}, [0.0, 1.0, 2.0])
+    assert one == pytest.approx(0.02, rel=1e-9)
+    other = step_memory({0.0: (0.0, 0.0), 1.0: (0.51, 0.5), 2.0: (0.997, 1.0)}, [0.0, 1.0, 2.0])
+    assert other == pytest.approx(0.02, rel=1e-9)
+
+
+def test_memory_of_a_falling_step_keeps_its_sign():
+    rungs = {0.0: (1.0, 1.0), 1.0: (0.51, 0.5)}
+    assert step_memory(rungs, [0.0, 1.0]) == pytest.approx(-0.02, rel=1e-9)
+
+
+def test_memory_needs_every_rung():
+    with pytest.raises(ValueError):
+        step_memory({0.0: (0.0, 0.0)}, [0.0, 1.0])
+    with pytest.raises(ValueError):
+        step_memory({0.0: (0.0, 0.0), 1.0: (float("nan"), 0.5)}, [0.0, 1.0])

@@ -4,7 +4,7 @@ import pytest
 
 from dowsecv import trim
 from dowsecv.ngspice import SimulationError
-from dowsecv.trim import Point, read_points
+from dowsecv.trim import Point, read_points, read_rungs
 
 UNIT = 20e-15
 STEP = 34.1e-15
@@ -80,11 +80,79 @@ def test_missing_result_stops():
         trim.trim(lossy)
 
 
+def rungs_of(measure_many, memory=0.0):
+    """One ladder transient from a synthetic transfer; each first sample keeps `memory` of the last step."""
+    def measure_rungs(offset, gain):
+        values = measure_many([Point(offset, gain, x) for x in trim.LADDER])
+        last = [values[Point(offset, gain, x)] for x in trim.LADDER]
+        rungs = {trim.LADDER[0]: (last[0], last[0])}
+        for index in range(1, len(last)):
+            step = last[index] - last[index - 1]
+            rungs[trim.LADDER[index]] = (last[index] - memory * step, last[index])
+        return rungs
+    return measure_rungs
+
+
 def test_ladder_from_synthetic():
-    fit = trim.ladder(synthetic(right_gain=20), -15, 20)
+    fit, memory = trim.ladder(rungs_of(synthetic(right_gain=20)), -15, 20)
     assert fit.sensitivity == pytest.approx(trim.TARGET, rel=1e-9)
     assert fit.offset == pytest.approx(0, abs=1e-12)
     assert fit.nonlinearity == pytest.approx(0, abs=1e-9)
+    assert memory == pytest.approx(0, abs=1e-12)
+
+
+def test_ladder_memory_known_answer():
+    _, memory = trim.ladder(rungs_of(synthetic(right_gain=20), memory=0.058), -15, 20)
+    assert memory == pytest.approx(-0.058, rel=1e-9)
+
+
+def test_ladder_missing_rung():
+    def short(offset, gain):
+        rungs = rungs_of(synthetic())(offset, gain)
+        del rungs[2e-12]
+        return rungs
+    with pytest.raises(SimulationError):
+        trim.ladder(short, -15, 20)
+
+
+def test_fractional_code_printed_with_the_result():
+    result = trim.trim(synthetic(right_gain=20))
+    assert result.gain_fraction == pytest.approx(20, abs=1e-9)
+
+
+@pytest.mark.parametrize("right_gain", [-0.6, 31.6, 40])
+def test_gain_outside_window_fails(right_gain):
+    with pytest.raises(trim.TrimRangeError, match="outside the window"):
+        trim.trim(synthetic(right_gain=right_gain))
+
+
+@pytest.mark.parametrize("right_gain", [-0.4, 31.4])
+def test_gain_at_window_edges(right_gain):
+    result = trim.trim(synthetic(right_gain=right_gain))
+    assert result.gain_code == round(right_gain)
+    assert result.gain_fraction == pytest.approx(right_gain, abs=1e-9)
+
+
+def test_ladder_profile_applies_every_rung_in_a_reset_half():
+    words = trim.ladder_profile().split()
+    levels = [word for word in words[1::2]]
+    assert levels[0] == "{-2*ladder}" and levels[-1] == "{2*ladder}"
+    assert words[2] == "{5*period+2u}" and words[-2] == "{20*period+2u+100n}"
+
+
+def test_read_rungs():
+    lines = ["@@rung deflection=-1 first=2.0 last=2.001 prior=2.001\n", "noise\n",
+             "@@rung deflection=1 first=3.0 last=3.0 prior=3.0003\n"]
+    assert read_rungs(lines, settle=1e-3) == {-1e-12: (2.0, 2.001), 1e-12: (3.0, 3.0)}
+
+
+@pytest.mark.parametrize("lines", [["@@rung deflection=1 first=3.0 last=3.0\n"],
+                                   ["@@rung deflection=1 first=x last=3.0 prior=3.0\n"],
+                                   ["@@rung deflection=1 first=3.0 last=3.0 prior=3.1\n"],
+                                   ["@@rung deflection=1 first=3.0 last=3.0 prior=3.0\n"] * 2])
+def test_bad_rungs_fail(lines):
+    with pytest.raises(SimulationError):
+        read_rungs(lines, settle=1e-3)
 
 
 def test_read_points():
