@@ -4,13 +4,15 @@ dowsecv noise estimate in the transfer phase
 .include environment.spi
 
 * static transfer phase: clk low, adc tracking
-vclk clk_source 0 0
+* the clock runs only in the closing transient; it starts low, so every operating point is the transfer phase
+vclk clk_source 0 pulse(0 {vdd} {period/2} 20n 20n {period/2-20n} {period})
 rclk clk_source clk 1k
 vadc_track adc_track 0 {vdd}
 vadc_track_b adc_track_b 0 0
 vadc_reset adc_reset 0 0
 vadc_reset_b adc_reset_b 0 {vdd}
 vdeflection deflection 0 0
+vperiod period_level 0 {period}
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
 + gain4 gain3 gain2 gain1 gain0 dowsecv
 
@@ -22,6 +24,12 @@ rbench_island out vcom_source 1g noisy=0
 * .noise needs an input with an ac value; the figure uses only the output
 vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1meg noisy=0
+
+* test charge and island probe, each switched on in its own pass
+.param test_charge=0 island_probe=0
+vtest test_drive 0 dc 0 ac {test_charge*(vp - vn)}
+ctest test_drive mass {test_charge*1p}
+iisland 0 xdut.xcore.xsample.clamp_node dc 0 ac {island_probe*1u}
 
 * the kit gives a fully-on nfet_g5v0d10v5 negative channel noise; a 1 A injection across each
 * such switch in the signal path gives the transimpedance to the ota output, so that the
@@ -168,6 +176,68 @@ let h2 = mag(v(xdut.ota_out))^2
 let gds = 0*h2 + @m.xadc_track_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
 write switch.xadc_track_n.raw h2 gds
 alterparam switch13=0
+
+* test charge
+* vp - vn through 1 pF into mass stands for 1 pF of sensor imbalance over a sampled period, and
+* 10 kHz is far above the bench resistor's corner. the capacitor is there only in its own pass, so
+* that it does not raise the noise gain above.
+alterparam test_charge=1
+reset
+ac dec 10 1k 10k
+let adc_gain = mag(v(adc))
+let ota_gain = mag(v(xdut.ota_out))
+let last = length(adc_gain) - 1
+let gain_low = adc_gain[0]*1000
+let gain_high = adc_gain[last]*1000
+let k_low = adc_gain[0]/ota_gain[0]
+let k_high = adc_gain[last]/ota_gain[last]
+if abs(gain_low/gain_high - 1) > 0.005
+  echo "Error: test charge gain is $&gain_low mV/pF at 1 kHz and $&gain_high mV/pF at 10 kHz, not flat"
+  quit 1
+end
+if abs(k_low/k_high - 1) > 0.005
+  echo "Error: ota output to adc gain is $&k_low at 1 kHz and $&k_high at 10 kHz, not flat"
+  quit 1
+end
+echo "referral_gain_mv_per_pf = $&gain_high"
+echo "k = $&k_high"
+alterparam test_charge=0
+
+* island capacitance
+alterparam island_probe=1
+reset
+ac lin 1 10k 10k
+let c_island = 1e12/(2*pi*10e3*mag(v(xdut.xcore.xsample.clamp_node))/1e-6)
+echo "c_island_pf = $&c_island"
+let c_adc = (@c.xadc_c0.c1[capacitance] + @c.xadc_c1.c1[capacitance])*1e12
+echo "c_adc_pf = $&c_adc"
+alterparam island_probe=0
+
+* sample spacing
+* the clock rises at half a period and falls at one; the clamp opening after that fall and the hold
+* opening at the next rise are the two samples
+reset
+op
+let edge = v(vdd)/2
+let fall_time = v(period_level)
+let rise_time = 1.5*v(period_level)
+let stop_time = rise_time + 1e-6
+let low_half = 0.5e6*v(period_level)
+set edge = $&edge
+set fall_time = $&fall_time
+set rise_time = $&rise_time
+set stop_time = $&stop_time
+set low_half = $&low_half
+save clk xdut.xcore.clamp xdut.xcore.hold
+tran 20n $stop_time
+meas tran first_sample when v(xdut.xcore.clamp)=$edge fall=1 td=$fall_time
+meas tran second_sample when v(xdut.xcore.hold)=$edge fall=1 td=$rise_time
+let dt = (second_sample - first_sample)*1e6
+echo "dt_us = $&dt"
+if dt <= 0 | dt > $low_half
+  echo "Error: $&dt us between the samples is outside the clock's low half"
+  quit 1
+end
 .endc
 
 .end
