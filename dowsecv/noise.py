@@ -2,7 +2,8 @@
 
 ngspice has no periodic noise analysis, so the figure is an estimate: the ota output spectrum of the
 static transfer configuration is weighted by the CDS response 4 sin^2(pi f dt), folded into the
-first Nyquist band, and the sampled kT/C terms of the clamp and the hold are added.
+first Nyquist band, and the sampled kT/C terms of the clamp island and the ADC release are added.
+It is referred to the input by the test-charge gain that the noise deck measures at its own codes.
 """
 
 import argparse
@@ -93,12 +94,70 @@ def cds_integral(frequency, psd, dt, low=10.0, high=100e6, points_per_lobe=64):
     return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(fine)))
 
 
-def folded_density(frequency, psd, k, fs, dt, kelvin, c_clamp, c_hold, c_adc):
-    """One-sided output PSD (V^2/Hz) at low frequency of the sampled CDS difference."""
+def folded_density(frequency, psd, k, fs, dt, kelvin, c_island, c_adc):
+    """One-sided output PSD (V^2/Hz) at low frequency of the sampled CDS difference.
+
+    The clamp opens with the hold closed and the ADC tracking, so it freezes the charge of the whole
+    island (Cc, Cpx, Ch and the ADC capacitor), kT/c_island. Until the ADC is released at clk rising
+    the hold and track switches keep moving charge inside the island, which leaves
+    kT (1/c_adc - 1/c_island) on the ADC capacitor, so the two add up to kT/c_adc.
+    """
+    if not 0 < c_adc < c_island:
+        raise ValueError(f"ADC capacitance {c_adc:g} F must be positive and below the island's {c_island:g} F")
     continuous = k * k * (2 / fs) * cds_integral(frequency, psd, dt)
-    clamp = BOLTZMANN * kelvin * c_clamp / (c_clamp + c_adc) ** 2
-    hold = BOLTZMANN * kelvin / (c_hold + c_adc)
-    return continuous + (2 / fs) * (clamp + hold)
+    clamp = BOLTZMANN * kelvin / c_island
+    release = BOLTZMANN * kelvin * (1 / c_adc - 1 / c_island)
+    return continuous + (2 / fs) * (clamp + release)
+
+
+def read_figures(path, names):
+    """The figures a deck printed as 'name = number', each exactly once, finite."""
+    found = {name: [] for name in names}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition("=")
+            if equals and name.strip() in found:
+                found[name.strip()].append(value.strip())
+    figures = {}
+    for name, values in found.items():
+        if len(values) != 1:
+            raise ValueError(f"{path}: {name} printed {len(values)} times, expected once")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {values[0]!r} is not a number") from None
+        if not np.isfinite(figures[name]):
+            raise ValueError(f"{path}: {name} is {values[0]}")
+    return figures
+
+
+def corner_number(name):
+    """A number that signoff sets in the environment for the corner."""
+    value = os.environ.get(name)
+    if value is None:
+        raise ValueError(f"{name} is not set")
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"{name} = {value!r} is not a number") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is {value}")
+    return number
+
+
+DECK_FIGURES = ("referral_gain_mv_per_pf", "k", "dt_us", "c_island_pf", "c_adc_pf")
+
+
+def input_noise(frequency, psd, figures, fs, kelvin):
+    """Output density (V/rtHz) at the ADC and the input-referred estimate (F/rtHz)."""
+    gain = figures["referral_gain_mv_per_pf"] * 1e9
+    k = figures["k"]
+    dt = figures["dt_us"] * 1e-6
+    if gain <= 0 or not 0 < k < 1 or not 0 < dt < 1 / fs:
+        raise ValueError(f"deck figures out of range: {figures}")
+    density = folded_density(frequency, psd, k, fs, dt, kelvin,
+                             figures["c_island_pf"] * 1e-12, figures["c_adc_pf"] * 1e-12)
+    return np.sqrt(density), np.sqrt(density) / gain
 
 
 def run_spectrum(folder, kelvin, noise_file="noise.raw", switch_files="switch.*.raw"):
@@ -120,18 +179,14 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--noise", default="noise.raw")
     parser.add_argument("--switches", default="switch.*.raw")
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    parser.add_argument("--fs", type=float, default=62.5e3)
-    parser.add_argument("--dt", type=float, default=6e-6, help="time between the two samples")
-    parser.add_argument("--k", type=float, default=0.89, help="clamp-to-adc charge sharing gain")
-    parser.add_argument("--sensitivity", type=float, default=0.5e12, help="V/F after gain trim")
-    parser.add_argument("--c-clamp", type=float, default=16.3e-12)
-    parser.add_argument("--c-hold", type=float, default=1e-12)
-    parser.add_argument("--c-adc", type=float, default=2e-12)
+    parser.add_argument("--log", default="run.log", help="the deck's output with its figures")
     args = parser.parse_args(argv)
-    if not np.isfinite(args.temp):
-        raise SystemExit("no temperature: give --temp or SIGNOFF_TEMP")
-    kelvin = args.temp + 273.15
+    try:
+        kelvin = corner_number("SIGNOFF_TEMP") + 273.15
+        fs = corner_number("SIGNOFF_FCLK")
+        figures = read_figures(os.path.join(args.folder, args.log), DECK_FIGURES)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"noise estimate: {error}")
 
     frequency, psd, replaced, unused, strays = run_spectrum(args.folder, kelvin, args.noise, args.switches)
     for device in replaced:
@@ -142,12 +197,11 @@ def main(argv=None):
         print(f"note: negative channel noise of {device} taken at its magnitude")
     if unused:
         raise SystemExit("a listed switch has no noise term")
-    density = folded_density(frequency, psd, args.k, args.fs, args.dt, kelvin,
-                             args.c_clamp, args.c_hold, args.c_adc)
+    output, referred = input_noise(frequency, psd, figures, fs, kelvin)
     at_100 = float(np.exp(np.interp(np.log(100.0), np.log(frequency), np.log(psd))))
     print(f"ota_output_density_100hz_uv_rthz = {np.sqrt(at_100) * 1e6:.4f}")
-    print(f"output_noise_uv_rthz = {np.sqrt(density) * 1e6:.4f}")
-    print(f"input_noise_af_rthz = {np.sqrt(density) / args.sensitivity * 1e18:.4f}")
+    print(f"output_noise_uv_rthz = {output * 1e6:.4f}")
+    print(f"input_noise_af_rthz = {referred * 1e18:.4f}")
 
 
 if __name__ == "__main__":

@@ -29,9 +29,14 @@ def test_white_plus_flicker_known_answer():
 def test_folded_density_adds_kt_over_c():
     frequency = np.geomspace(LOW, HIGH, 41)
     quiet = np.full_like(frequency, 1e-40)
-    density = noise.folded_density(frequency, quiet, 0.89, 62.5e3, DT, 300.0, 16e-12, 1e-12, 2e-12)
-    kt = noise.BOLTZMANN * 300.0
-    assert density == pytest.approx((2 / 62.5e3) * (kt * 16e-12 / 18e-12 ** 2 + kt / 3e-12), rel=1e-6)
+    density = noise.folded_density(frequency, quiet, 0.84, 62.5e3, DT, 300.0, 19e-12, 2e-12)
+    assert density == pytest.approx((2 / 62.5e3) * noise.BOLTZMANN * 300.0 / 2e-12, rel=1e-6)
+
+
+def test_adc_capacitance_above_island_fails():
+    frequency = np.geomspace(LOW, HIGH, 41)
+    with pytest.raises(ValueError):
+        noise.folded_density(frequency, np.ones_like(frequency), 0.84, 62.5e3, DT, 300.0, 2e-12, 19e-12)
 
 
 def vectors_with(term_values):
@@ -102,3 +107,66 @@ def test_raw_reader():
 def test_raw_reader_refuses(name):
     with pytest.raises(ValueError):
         read_raw(CASES / name)
+
+
+RUN = CASES / "noise_run"
+
+
+def flicker_part(dt, low, high):
+    a = np.pi * dt
+    return 2 * (np.log(high / low) - (sici(2 * a * high)[1] - sici(2 * a * low)[1]))
+
+
+def white_part(dt, low, high):
+    a = np.pi * dt
+    return 2 * (high - low) - (np.sin(2 * a * high) - np.sin(2 * a * low)) / (2 * a)
+
+
+def printed(text, name):
+    values = [line.split("=")[1] for line in text.splitlines() if line.startswith(name + " =")]
+    assert len(values) == 1
+    return float(values[0])
+
+
+def test_input_noise_known_answer(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_FCLK", "62500")
+    noise.main([str(RUN), "--noise", "noise.txt", "--log", "run.txt"])
+    output = capsys.readouterr().out
+    kelvin, fs, dt = 398.15, 62.5e3, 5.871e-6
+    white, corner = 2e-17, 2e6
+    continuous = white * white_part(dt, LOW, HIGH) + white * corner * flicker_part(dt, LOW, HIGH)
+    density = 0.8412 ** 2 * (2 / fs) * continuous + (2 / fs) * noise.BOLTZMANN * kelvin / 2.215e-12
+    assert printed(output, "output_noise_uv_rthz") == pytest.approx(np.sqrt(density) * 1e6, rel=1e-3)
+    assert printed(output, "input_noise_af_rthz") == pytest.approx(np.sqrt(density) / 437.5e9 * 1e18, rel=1e-3)
+
+
+def test_read_figures():
+    figures = noise.read_figures(RUN / "run.txt", noise.DECK_FIGURES)
+    assert figures == {"referral_gain_mv_per_pf": 437.5, "k": 0.8412, "dt_us": 5.871,
+                       "c_island_pf": 19.35, "c_adc_pf": 2.215}
+
+
+@pytest.mark.parametrize("name", ["noise_log_missing.txt", "noise_log_garbled.txt", "noise_log_nan.txt",
+                                  "noise_log_repeated.txt"])
+def test_read_figures_refuses(name):
+    with pytest.raises(ValueError):
+        noise.read_figures(CASES / name, noise.DECK_FIGURES)
+
+
+@pytest.mark.parametrize("temp, fclk", [(None, "62500"), ("125", None), ("125", "62.5k")])
+def test_corner_without_temperature_or_clock_fails(monkeypatch, temp, fclk):
+    for name, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_FCLK", fclk)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit):
+        noise.main([str(RUN), "--noise", "noise.txt", "--log", "run.txt"])
+
+
+def test_log_without_figures_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_FCLK", "62500")
+    with pytest.raises(SystemExit):
+        noise.main([str(RUN), "--noise", "noise.txt", "--log", "noise.txt"])
