@@ -89,6 +89,51 @@ Measures in the control block
    Results of dot-measures did not exist as vectors in the control block of the phases deck. The
    deck now measures in the control block, with the levels and times handed over from sources.
 
+Noise referred by the target gain
+   The noise estimate divided the folded output density by 500 mV/pF, but the deck runs at
+   mid-scale codes, where the sampled gain is 435 to 555 mV/pF across the corners, so the estimate
+   read 13 % low at ss_cold and 11 % high at ff_hot. It also took dt, k, fs and the capacitances of
+   the kT/C terms as fixed values. The deck now drives vp - vn through a 1 pF test capacitor into
+   mass and reads the gain at the ADC at 10 kHz, and it stops if the 1 kHz reading differs by more
+   than 0.5 %. k is the ratio of the ADC and OTA output responses to the same test charge, the
+   island capacitance comes from an AC current into the clamp node, the ADC capacitance from the
+   kit's MIM values, and dt from a transient of the clock in the same deck. fs and the temperature
+   come from the corner. The estimator reads these figures from the run and refuses a missing,
+   repeated or non-numeric one.
+
+   The schematic runs of the noise bench gave the following estimates.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - referral gain (mV/pF)
+        - k
+        - dt (us)
+        - input noise estimate (aF/rtHz)
+      * - tt
+        - 489.4
+        - 0.835
+        - 6.00
+        - 2.48
+      * - ss_cold
+        - 435.3
+        - 0.836
+        - 5.81
+        - 2.35
+      * - ff_hot
+        - 554.5
+        - 0.835
+        - 6.20
+        - 2.77
+
+   The kT/C terms are those of the hold that stays closed through the clamp opening. The clamp
+   freezes the charge of the whole island (Cc, Cpx, Ch and the ADC capacitor), and the hold and
+   track switches move charge within it until the ADC is released, so the ADC sample carries
+   kT/C_adc in all. With the present phase generator the hold still closes after the clamp opens
+   and Ch carries part of the previous sample into the next one, so the function bench reads
+   522 mV/pF at tt against a test-charge gain of 489 mV/pF.
+
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
    The session sets noaskquit and closes its input after quit.
