@@ -1,11 +1,11 @@
 .subckt excitation vdd vss vp vn top bot trim pr pr_b pt pt_b sign
 
 * top plate: vp in reset, vn in transfer
-xtop_p top pr_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtop_p top pr_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; body at 5.5 v and 125 c sets the width
 xtop_n top pt vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bottom plate: vn in reset, vp in transfer
-xbot_p bot pt_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbot_p bot pt_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xbot_n bot pr vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sign select

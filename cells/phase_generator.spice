@@ -18,11 +18,13 @@ xtimer_switch ramp clock_b ramp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 
 xtimer_sink ramp_tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pulls the ramp down once the sense trips, so the settle edge stays sharp
 xtimer_snap ramp_tail settled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtimer_cap0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
-xtimer_cap1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
-* long devices keep the crowbar current low while the ramp crawls through the threshold
-xtimer_sense_n settle_raw ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtimer_sense_p settle_raw ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* gate-oxide capacitors, because the oxide does not move with the corners as the mim does
+xtimer_cap0 vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21.65 l=20 ad=6.2785 as=6.2785 pd=44.38 ps=44.38
+xtimer_cap1 vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21.65 l=20 ad=6.2785 as=6.2785 pd=44.38 ps=44.38
+* the ramp trips one pmos source-gate voltage below vdd, so vdd does not move the delay; at
+* 2.5 uA this size sits near its zero temperature coefficient (1.84 to 2.00 V over the corners)
+xtimer_sense_p settle_raw ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtimer_sense_load settle_raw bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtimer_sharpen_n settle_b settle_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtimer_sharpen_p settle_b settle_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xtimer_out_n settled settle_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,15 +37,17 @@ xstretch_pa early clock_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.
 xstretch_pb early settled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * drain timer, started by early and reset through the transfer window
-* 1.8 times the settle timer's capacitance puts t_drain near 45 % of an 8 us high time
 xdrain_precharge drain_ramp early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrain_switch drain_ramp early drain_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrain_sink drain_tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrain_snap drain_tail drained vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrain_cap0 drain_ramp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xdrain_cap1 drain_ramp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xdrain_sense_n drain_raw drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrain_sense_p drain_raw drain_ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 1.8 times the settle timer's capacitance puts t_drain near 45 % of an 8 us high time
+xdrain_cap0 vss drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
+xdrain_cap1 vss drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
+xdrain_cap2 vss drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
+xdrain_cap3 vss drain_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
+xdrain_sense_p drain_raw drain_ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrain_sense_load drain_raw bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrain_sharpen_n drained_b drain_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrain_sharpen_p drained_b drain_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdrain_out_n drained drained_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
