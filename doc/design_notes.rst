@@ -33,6 +33,42 @@ Tail biased straight from ibias
    The reference diode's noise reached the output as common-mode leakage, 4.5 % of the total. The
    tail went back on the degenerated bias_n.
 
+Noise stretch row
+   The binding noise row was met with the first OTA at 2.35 to 2.77 aF/rtHz, but the 2 aF/rtHz
+   stretch row was missed at every corner. Three attempts were made, each judged by the noise,
+   loop, supply and function benches at the three corners (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - noise (aF/rtHz)
+        - supply at tt (mA)
+        - result
+      * - 1
+        - Miller capacitor 8.3 to 16.6 pF, tail 70 to 140 uA, every first-stage device twice as
+          wide
+        - 2.16 to 2.28
+        - 0.673
+        - stretch missed; the 2.3 kohm nulling resistor and its zero now set the noise bandwidth
+      * - 2
+        - Miller capacitor 25 pF, tail 210 uA, first stage three times as wide
+        - 2.15 to 2.37
+        - 0.744
+        - worse at ss_cold: with the larger capacitor the nulling zero fell to 2.8 MHz, below the
+          crossover, and widened the closed-loop noise bandwidth (phase margin in reset above 100
+          degrees)
+      * - 3
+        - as attempt 2, nulling resistor 2.3 kohm to 0.8 kohm, which puts the zero back near
+          8 MHz
+        - 1.53 to 1.77
+        - 0.743
+        - stretch met; phase margin 70 to 84 degrees in reset
+
+   Attempt 3 is the design. The input pair is 180/7 (1260 um2 each), which also cuts its flicker
+   noise by three.
+
 Phase generator
 ---------------
 
@@ -46,12 +82,43 @@ t_settle off centre
    The first cut gave 2.08 us at tt. The timer plates went from 22 to 21.6 um, which centres it at
    2.00 us.
 
+Settle timer off its window at the crossings
+   With the ramp precharged to vdd, the inverter trip near vdd/2 and a MIM timing capacitor, t_settle
+   scaled with the supply and with the MIM corner. At ss with 5.5 V and -40 C it read 2.63 us, and
+   at ff with 4.5 V and 125 C 1.49 us, both outside 1.5 to 2.5 us. The ramp now trips one PMOS
+   source-gate voltage below vdd (a 1.5/8 device loaded by a mirrored 2.5 uA, which sits near its
+   zero temperature coefficient and moves 1.84 to 2.00 V over the corners), and its capacitor is
+   a gate-oxide NMOS, whose oxide does not move with the corners. t_settle is 1.84 to 2.14 us at
+   the three corners and at the four supply and temperature crossings of the phases bench.
+
+Sample memory
+   The first cut closed the hold only after the clamp had opened, so Ch kept the last sample and
+   shared it with the clamp node, and every output carried 5.8 % of the one before it at tt. A
+   drain timer, built like the settle timer and started with the stretched reset, now closes the
+   hold about 3.6 us after clk rises, while the clamp and the reset switch are closed. The first
+   held sample after a 1 pF step is within 0.02 % of the settled one at every corner. The timer's
+   own output must stay asserted until the stretched reset falls, so the hold is decoded as
+   NAND(early, drained_b), which keeps it closed across the clamp opening without a glitch.
+
 Trim and feedback array
 -----------------------
 
+Gain window off centre
+   With the drained hold k fell from 0.89 to 0.84. A C_base of 3.72 pF with 34.1 fF steps gave
+   fractional codes of 0.21 at ss_cold and 30.30 at ff_hot, 0.71 and 1.20 codes inside the ends.
+   The base plates went from 21.41 to 21.385 um (3.71 pF), which gives 0.46 and 30.55, about
+   0.95 code inside each end.
+
+Switches at ss and 125 C
+   The crossings showed the reset switch at 334 ohm at ss with 4.5 V and 125 C, against 300, and
+   the vp plate switches at 249 ohm at ss with 5.5 V and 125 C, against 250, where the body at
+   5.5 V raises the PMOS threshold. The reset PMOS went from 40 to 50 um and the vp plate PMOS from
+   40 to 48 um: 277 ohm and 205 ohm at those crossings.
+
+
 Reset switch at ff_hot
    With a 36 um PMOS the reset switch measured 294 ohm at ff_hot, just under the 300 ohm budget.
-   It is 40 um now: 238 ohm at tt, 221 ohm at ss_cold and 273 ohm at ff_hot.
+   It went to 40 um: 238 ohm at tt, 221 ohm at ss_cold and 273 ohm at ff_hot.
 
 Benches and measurement
 -----------------------
@@ -101,7 +168,8 @@ Noise referred by the target gain
    come from the corner. The estimator reads these figures from the run and refuses a missing,
    repeated or non-numeric one.
 
-   The schematic runs of the noise bench gave the following estimates.
+   The schematic runs of the noise bench with the first OTA (8.3 pF Miller capacitor, 70 uA tail)
+   gave the following estimates.
 
    .. list-table::
       :header-rows: 1
@@ -130,9 +198,34 @@ Noise referred by the target gain
    The kT/C terms are those of the hold that stays closed through the clamp opening. The clamp
    freezes the charge of the whole island (Cc, Cpx, Ch and the ADC capacitor), and the hold and
    track switches move charge within it until the ADC is released, so the ADC sample carries
-   kT/C_adc in all. With the present phase generator the hold still closes after the clamp opens
-   and Ch carries part of the previous sample into the next one, so the function bench reads
-   522 mV/pF at tt against a test-charge gain of 489 mV/pF.
+   kT/C_adc in all.
+
+   The referral gain was checked once against the function bench, which runs the whole macro in a
+   transient at the same mid-scale codes. With the hold drained in the reset half the two agree
+   within 0.5 % at every corner (schematic runs of the noise and function benches, first OTA):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - test-charge gain (mV/pF)
+        - function bench (mV/pF)
+        - difference
+      * - tt
+        - 490.42
+        - 492.47
+        - 0.42 %
+      * - ss_cold
+        - 436.12
+        - 437.71
+        - 0.36 %
+      * - ff_hot
+        - 555.62
+        - 558.29
+        - 0.48 %
+
+   Before the drain timer the function bench read 522 mV/pF at tt, because Ch carried part of the
+   previous sample into the next period.
 
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
