@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/dowsecv.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest signoff pending plots clean
+.PHONY: all trim test pytest layout layout-plot signoff pending plots clean
 
 all: test
 
@@ -12,8 +14,19 @@ trim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the drawn array; magic reports a script error only by leaving the gds unwritten
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/cap_array.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/cap_array.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/cap_array.gds -rd png=doc/plots/cap_array.png
+
+# every configuration in signoff/, whatever fails
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -22,7 +35,7 @@ pending:
 # signoff's verdict stays the last line of the output
 test: pytest pending signoff
 
-plots:
+plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
 
 clean:
