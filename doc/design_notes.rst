@@ -92,3 +92,44 @@ Measures in the control block
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
    The session sets noaskquit and closes its input after quit.
+
+Drawn array
+-----------
+
+The notes below come from Magic's full DRC on the written GDS and from ``signoff run`` on
+signoff/cap_array.toml (KLayout DRC, netgen LVS and Magic's extraction).
+
+Ring heights taken from another row
+   Every generated switch cell was first named by type and width alone, so the n-gate row reused
+   the 0.42 um cell of the off-switch row with its lower ring. Its guard-ring strips then missed
+   the m1 rails by 0.28 um (met1.2 at every ring). The cell name now carries the ring height.
+
+Notch beside each source pad
+   The first source strap left a 0.09 um slot against the source pad over part of the pad's
+   height, which Magic counts as an m1 spacing error in every switch. The strap now overlaps the
+   pad.
+
+Bus cut short of the last gain switch
+   The p-gate source buses were split between the gain and offset groups at a fixed point, 0.02 um
+   short of the last gain source via (met2.2). Each bus now ends at its outermost via.
+
+m5 sliver below the trunk
+   The lowest via4 of the right base plates stood past the end of the m5 trunk and left an m5
+   piece 0.18 um wide (met5.1). The trunk now runs over the whole base column.
+
+Thick-oxide areas too close
+   Magic writes the thick-oxide layer (HVI) cell by cell, so the areas of neighbouring switches
+   stood 0.46 to 0.7 um apart. KLayout's deck reported 45 hvi.2a errors that Magic's own check did
+   not see. One MASKHINTS_HVI area in the top cell now covers the switch block.
+
+Plate tracks left out
+   The first layout placed the vias of the ten plate tracks below the array but not the tracks,
+   so LVS found 47 nets against the schematic's 37. The tracks are drawn now.
+
+MIM top plate counted twice
+   Magic adds the overlap of each MIM's m4 top plate on its own m3 bottom plate as wiring
+   capacitance, although the device model already holds it: 40.9 fF for one 21.41 um plate and
+   1.05 fF for one offset unit, each extracted alone. The extracted array therefore carries 174 fF
+   from mass to ota_out, about 4 % of C_f, and 1.6 to 1.9 fF from mass to each offset unit's
+   bottom plate. The error follows plate area, so the trim's DNL hardly moves. It is not
+   corrected.
