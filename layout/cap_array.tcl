@@ -282,13 +282,13 @@ via 3 $mass_x $mass_y
 # switch rows from the band down: off switch, n gate, p gate, inverter p, inverter n
 set slices {}
 foreach widths $gain_gate_widths bit {0 1 2 3 4} {
-    lappend slices [list gain$bit ota_out {*}$widths [expr {1 + $bit}]]
+    lappend slices [list gain$bit {*}$widths [expr {1 + $bit}]]
 }
 for {set bit 0} {$bit < 5} {incr bit} {
-    lappend slices [list ofs$bit trim {*}$offset_gate_widths [expr {6 + $bit}]]
+    lappend slices [list ofs$bit {*}$offset_gate_widths [expr {6 + $bit}]]
 }
-set n_widest [tcl::mathfunc::max {*}[lmap slice $slices {lindex $slice 2}]]
-set p_widest [tcl::mathfunc::max {*}[lmap slice $slices {lindex $slice 3}]]
+set n_widest [tcl::mathfunc::max {*}[lmap slice $slices {lindex $slice 1}]]
+set p_widest [tcl::mathfunc::max {*}[lmap slice $slices {lindex $slice 2}]]
 set ring [list [expr {0.21 + 1.2}] [expr {$n_widest / 2.0 + 1.2}] [expr {$p_widest / 2.0 + 1.2}] \
     [expr {0.42 + 1.2}] [expr {0.21 + 1.2}]]
 set row_gaps {0.6 1.3 0.6 1.3 0}
@@ -317,13 +317,15 @@ set reset_x [expr {$mass_x - 4.5}]
 set reset_ota_x [expr {$reset_x - 3.8}]
 set rst_x [expr {$reset_x + 1.6}]
 set rst_b_x [expr {$reset_x - 1.6}]
-set reset_n_y [expr {$off_y + $off_ring - 2.965}]
-set reset_p_y [expr {$pgate_y + $pgate_ring - 6.01}]
-set bottom [expr {min($invn_y - $invn_ring - 0.145, $reset_p_y - 6.01 - 0.62) - 1.0}]
+set reset_n_ring 2.965
+set reset_p_ring 6.01
+set reset_n_y [expr {$off_y + $off_ring - $reset_n_ring}]
+set reset_p_y [expr {$pgate_y + $pgate_ring - $reset_p_ring}]
+set bottom [expr {min($invn_y - $invn_ring - 0.145, $reset_p_y - $reset_p_ring - 0.62) - 1.0}]
 
 set index 0
 foreach slice $slices {
-    lassign $slice code source n_width p_width plate_track
+    lassign $slice code n_width p_width plate_track
     set x [expr {$first_x + $index * $slice_pitch}]
     set x_b [expr {$x + 1.2}]
     set x_plate [expr {$x + 2.4}]
@@ -396,7 +398,7 @@ vwire m3 $vdd_x $bottom [expr {$pgate_y + $pgate_ring + 0.2}]
 vwire m3 $vss_x $bottom [expr {$off_y + $off_ring + 0.2}]
 
 # reset switch across C_f: mass on the right of each device, ota_out on the left
-place [fet n 4 2.965] $reset_x $reset_n_y
+place [fet n 4 $reset_n_ring] $reset_x $reset_n_y
 via 1 [expr {$reset_x - 0.395}] $reset_n_y
 hwire m2 $reset_n_y $reset_ota_x [expr {$reset_x - 0.395}]
 via 2 $reset_ota_x $reset_n_y
@@ -407,7 +409,7 @@ hwire m2 $y $reset_x $rst_x
 via 2 $rst_x $y
 vwire m3 $rst_x $bottom [expr {$y + 0.2}]
 
-place [fet p 10 6.01 4] $reset_x $reset_p_y
+place [fet p 10 $reset_p_ring 4] $reset_x $reset_p_y
 set y [expr {$reset_p_y + 5.32}]
 rect m1 $rst_b_x [expr {$y - 0.115}] [expr {$reset_x + 1.415}] [expr {$y + 0.115}]
 lift $rst_b_x $y
