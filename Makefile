@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout layout-plot signoff pending plots clean
+.PHONY: all trim test pytest layout extract layout-plot signoff pending plots clean
 
 all: test
 
@@ -21,11 +21,15 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl > magic.log 2>&1 < /dev/null
 	test -s build/layout/cap_array.gds
 
+# capacitance of the drawn array, with the MIM plates shielding metal 3 from metal 4
+extract: layout
+	$(PYTHON) layout/extract.py build/layout/cap_array.gds build/layout/cap_array.pex.spice
+
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/cap_array.gds -rd png=doc/plots/cap_array.png
 
 # every configuration in signoff/, whatever fails
-signoff: layout
+signoff: extract
 	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; exit $$status
 
 pending:

@@ -1,6 +1,6 @@
 # plate sides in um, on a 10 nm grid so that half a side stays on the 5 nm grid;
 # base_side sets C_f and must follow cells/cap_array.spice
-set base_side 21.41
+set base_side 21.38
 set gain_sides {3.98 5.69 8.11 11.53 16.37}
 set unit_side 3.01
 
@@ -318,7 +318,7 @@ set reset_ota_x [expr {$reset_x - 3.8}]
 set rst_x [expr {$reset_x + 1.6}]
 set rst_b_x [expr {$reset_x - 1.6}]
 set reset_n_ring 2.965
-set reset_p_ring 6.01
+set reset_p_ring 7.26
 set reset_n_y [expr {$off_y + $off_ring - $reset_n_ring}]
 set reset_p_y [expr {$pgate_y + $pgate_ring - $reset_p_ring}]
 set bottom [expr {min($invn_y - $invn_ring - 0.145, $reset_p_y - $reset_p_ring - 0.62) - 1.0}]
@@ -409,8 +409,8 @@ hwire m2 $y $reset_x $rst_x
 via 2 $rst_x $y
 vwire m3 $rst_x $bottom [expr {$y + 0.2}]
 
-place [fet p 10 $reset_p_ring 4] $reset_x $reset_p_y
-set y [expr {$reset_p_y + 5.32}]
+place [fet p 12.5 $reset_p_ring 4] $reset_x $reset_p_y
+set y [expr {$reset_p_y + 6.57}]
 rect m1 $rst_b_x [expr {$y - 0.115}] [expr {$reset_x + 1.415}] [expr {$y + 0.115}]
 lift $rst_b_x $y
 vwire m3 $rst_b_x $bottom [expr {$y + 0.2}]
