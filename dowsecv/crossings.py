@@ -1,0 +1,347 @@
+"""Tables of the crossing runs, from each run's record, signoff's log and its spec/values.csv."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime
+
+RECORD_KEYS = ("command", "date", "exit", "seconds")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+VERDICT = re.compile(r"row (\S+), ([^:]+): (.*)")
+STATUSES = ("met", "missed", "measured", "not measured")
+
+# printed figures that no row holds but the document must show
+REPORTED = {
+    "transfer": ("offset_code", "gain_code"),
+    "function": ("offset_mv",),
+}
+
+
+@dataclass
+class Run:
+    crossing: str
+    bench: str
+    record: dict
+    verdicts: dict
+    values: dict
+    printed: dict
+    limits: dict
+    missing_reports: list = field(default_factory=list)
+
+    @property
+    def failed(self):
+        return self.record["exit"] != 0
+
+
+def read_record(path):
+    """Lines of `key: value` written by the make rule; every key exactly once."""
+    record = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            key, colon, value = line.rstrip("\n").partition(": ")
+            if not colon or key not in RECORD_KEYS or key in record or not value.strip():
+                raise ValueError(f"{path}:{number}: garbled line")
+            record[key] = value.strip()
+    missing = [key for key in RECORD_KEYS if key not in record]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    try:
+        record["exit"] = int(record["exit"])
+        record["seconds"] = int(record["seconds"])
+        datetime.strptime(record["date"], "%Y-%m-%dT%H:%M:%SZ")
+    except ValueError:
+        raise ValueError(f"{path}: exit, seconds or date is not readable") from None
+    return record
+
+
+def read_values(path):
+    """signoff's values.csv as row name -> [(value, where, unit, netlist)]."""
+    values = {}
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ValueError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(VALUES_HEADER) or not words[0] or not words[1]:
+            raise ValueError(f"{path}:{number}: garbled line")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsable number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: value is not finite")
+        values.setdefault(words[0], []).append((value, words[1], words[3], words[4]))
+    return values
+
+
+def read_log(path, bench):
+    """signoff's verdict for each row, and every figure the bench printed, as printed."""
+    verdicts, printed = {}, {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.rstrip("\n")
+            match = VERDICT.fullmatch(line)
+            if match:
+                name, status, detail = match.groups()
+                if status.removesuffix(" on the schematic") not in STATUSES or name in verdicts:
+                    raise ValueError(f"{path}:{number}: garbled verdict")
+                verdicts[name] = (status, detail)
+            elif line.startswith(bench + " ") and ": " in line:
+                for item in line.partition(": ")[2].split(", "):
+                    name, equals, text = item.partition("=")
+                    if not equals or not name or not text:
+                        raise ValueError(f"{path}:{number}: garbled figure {item!r}")
+                    printed.setdefault(name, []).append(text)
+    return verdicts, printed
+
+
+def read_rows(config, seen=()):
+    """The [[spec]] rows and [[corner]] entries of a configuration and the files it includes."""
+    if config in seen:
+        raise ValueError(f"{config} includes itself")
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    corners = {corner["name"]: corner for corner in data.get("corner", [])}
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        more_rows, more_corners = read_rows(path, (*seen, config))
+        rows |= more_rows
+        corners |= more_corners
+    return rows, corners
+
+
+def parse_command(command):
+    """Config, bench and options of a `signoff sim` command line."""
+    words = shlex.split(command)
+    if words[:2] != ["signoff", "sim"] or len(words) < 4:
+        raise ValueError(f"not a signoff sim command: {command}")
+    options = {"at": {}}
+    rest = iter(words[4:])
+    for word in rest:
+        if word == "--at":
+            name, _, value = next(rest, "").partition("=")
+            options["at"][name] = value
+        elif word.startswith("-"):
+            options[word.lstrip("-")] = next(rest, "")
+    return words[2], words[3], options
+
+
+def figure_bench(row):
+    return row["figure"].rpartition(".")[0]
+
+
+def load_run(path):
+    crossing = os.path.basename(os.path.dirname(path))
+    bench = os.path.splitext(os.path.basename(path))[0]
+    record = read_record(path)
+    config, named, options = parse_command(record["command"])
+    if named != bench or "out" not in options:
+        raise ValueError(f"{path}: command does not run {bench} into its own folder")
+    rows, _ = read_rows(config)
+    verdicts, printed = read_log(os.path.splitext(path)[0] + ".log", bench)
+
+    values_path = os.path.join(options["out"], "spec", "values.csv")
+    if record["exit"] != 0 and not os.path.exists(values_path):
+        values = {}
+    else:
+        values = read_values(values_path)
+
+    expected = [name for name, row in rows.items() if figure_bench(row) == bench
+                and not (row.get("samples") and options.get("samples") == "0")]
+    if not expected:
+        raise ValueError(f"{path}: no row of {config} is measured by {bench}")
+    for name in expected:
+        if name not in verdicts:
+            if record["exit"] == 0:
+                raise ValueError(f"{path}: no verdict for row {name}")
+            verdicts[name] = ("no verdict", f"the run ended with exit status {record['exit']}")
+    for name, (status, _) in verdicts.items():
+        if status.startswith(("met", "measured")) and name not in values:
+            raise ValueError(f"{path}: row {name} is {status} but has no value")
+    for name in values:
+        if name not in verdicts:
+            raise ValueError(f"{path}: row {name} has values but no verdict")
+
+    missing_reports = [name for name in REPORTED.get(bench, ()) if name not in printed]
+    if missing_reports and record["exit"] == 0:
+        raise ValueError(f"{path}: {', '.join(missing_reports)} not printed")
+    limits = {name: rows.get(name, {}) for name in verdicts}
+    return Run(crossing, bench, record, verdicts, values, printed, limits, missing_reports)
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        text = "reported"
+    if row.get("corners"):
+        text += f" ({', '.join(row['corners'])})"
+    if row.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def span(numbers):
+    low, high = min(numbers), max(numbers)
+    if low == high:
+        text = f"{low:.5g}"
+    else:
+        text = f"{low:.5g} to {high:.5g}"
+    return text + (f" ({len(numbers)} values)" if len(numbers) > 1 else "")
+
+
+def printed_span(texts):
+    numbers = []
+    for text in texts:
+        for part in text.split(".."):
+            try:
+                numbers.append(float(part))
+            except ValueError:
+                raise ValueError(f"unparsable printed figure {text!r}") from None
+    low, high = min(numbers), max(numbers)
+    return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
+
+
+def is_failure(status):
+    return not status.startswith(("met", "measured"))
+
+
+def mark(text, failed):
+    return f"**{text}**" if failed else text
+
+
+def list_table(header, lines, widths=None):
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    out.append("")
+    for line in [header, *lines]:
+        for number, cell in enumerate(line):
+            out.append(("   * - " if number == 0 else "     - ") + (str(cell) if str(cell) else ".."))
+    return out + [""]
+
+
+def crossing_line(name, runs, corners):
+    _, _, options = parse_command(runs[0].record["command"])
+    corner = corners[options["corner"]]
+    vdd = options["at"].get("vdd", corner["vdd"])
+    temp = options["at"].get("temp", corner["temp"])
+    passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+    return [name, options["corner"], corner["process"], passives, f"{float(vdd):g}", f"{float(temp):g}"]
+
+
+def row_lines(run):
+    lines = []
+    for name, (status, detail) in run.verdicts.items():
+        found = run.values.get(name, [])
+        failed = is_failure(status)
+        value = span([item[0] for item in found]) if found else "no value"
+        unit = found[0][2] if found else run.limits[name].get("unit", "")
+        netlist = found[0][3] if found else ""
+        lines.append([run.bench, name, limit_text(run.limits[name]), mark(value, failed), unit,
+                      netlist, mark(status, failed)])
+    return lines
+
+
+def report_lines(run):
+    held = {row["figure"].rpartition(".")[2] for row in run.limits.values() if row}
+    lines = [[run.bench, name, printed_span(texts)] for name, texts in run.printed.items() if name not in held]
+    lines += [[run.bench, name, "**not printed**"] for name in run.missing_reports]
+    return lines
+
+
+def render(plan):
+    runs = [load_run(path) for path in plan if os.path.exists(path)]
+    if not runs:
+        raise ValueError("no crossing run has been made")
+    missing = [path for path in plan if not os.path.exists(path)]
+    order = list(dict.fromkeys(os.path.basename(os.path.dirname(path)) for path in plan))
+    by_crossing = {name: [run for run in runs if run.crossing == name] for name in order}
+    _, corners = read_rows(parse_command(runs[0].record["command"])[0])
+
+    failures = [[run.crossing, run.bench, name, mark(span([item[0] for item in run.values[name]])
+                 if name in run.values else "no value", True), limit_text(run.limits[name]), status]
+                for run in runs for name, (status, _) in run.verdicts.items() if is_failure(status)]
+    dates = sorted(run.record["date"] for run in runs)
+
+    out = ["Crossings of the specification's ranges", "=" * 40, "",
+           "This page is generated by ``python3 -m dowsecv.crossings`` (``make crossings``) from the runs",
+           "under build/crossings. Edit the generator or rerun the target, never this page.", "",
+           "dowsecv is signed off at the corners tt, ss_cold and ff_hot. Each block's shortest bench is",
+           "also run once, outside CI, at every crossing of the specification's supply, temperature and",
+           "passive ranges, and the transfer bench (trim at 27 C and 5.0 V, ladder at the crossing) runs",
+           "there too without its mismatch samples. Limits are the specification's. The status of each",
+           "row is signoff's own (met, missed, measured for a reported row, not measured), and every row",
+           "that is not met is printed in bold. The netlist column says whether a figure comes from the",
+           "schematic or the extracted layout.", "",
+           f"These tables hold {len(runs)} runs made between {dates[0]} and {dates[-1]} (UTC).", ""]
+
+    out += ["Crossings", "---------", ""]
+    out += list_table(["Crossing", "Corner", "Process", "Passives", "Supply (V)", "Temperature (C)"],
+                      [crossing_line(name, crossing_runs, corners)
+                       for name, crossing_runs in by_crossing.items() if crossing_runs])
+
+    out += ["Rows not met", "------------", ""]
+    if failures:
+        out += list_table(["Crossing", "Bench", "Row", "Value", "Limit", "Status"], failures)
+    else:
+        out += ["Every row judged in these runs was met.", ""]
+
+    if missing:
+        out += ["Runs not made", "-------------", "",
+                "These runs of the plan were not made, so their crossings are not covered by this page.", ""]
+        out += list_table(["Crossing", "Benches"],
+                          [[name, ", ".join(os.path.splitext(os.path.basename(path))[0] for path in missing
+                                            if os.path.basename(os.path.dirname(path)) == name)]
+                           for name in order if any(os.path.basename(os.path.dirname(path)) == name
+                                                    for path in missing)])
+
+    for name, crossing_runs in by_crossing.items():
+        if not crossing_runs:
+            continue
+        out += [name, "-" * len(name), ""]
+        out += list_table(["Bench", "Row", "Limit", "Value", "Unit", "Netlist", "Status"],
+                          [line for run in crossing_runs for line in row_lines(run)])
+        reports = [line for run in crossing_runs for line in report_lines(run)]
+        if reports:
+            out += ["Figures printed by the benches that no row judges:", ""]
+            out += list_table(["Bench", "Figure", "Value"], reports)
+        out += ["Runs:", ""]
+        out += list_table(["Bench", "Date (UTC)", "Time (s)", "Exit status"],
+                          [[run.bench, run.record["date"], run.record["seconds"], mark(run.record["exit"], run.failed)]
+                           for run in crossing_runs])
+        out += ["Commands::", ""]
+        out += [f"   {run.record['command']}" for run in crossing_runs] + [""]
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="render the crossing runs as reStructuredText")
+    parser.add_argument("plan", nargs="+", help="run records build/crossings/CROSSING/BENCH.run")
+    parser.add_argument("--output", default="-")
+    args = parser.parse_args(argv)
+
+    text = render(args.plan)
+    if args.output == "-":
+        sys.stdout.write(text)
+    else:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
