@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dowsecv.toml
 
-.PHONY: all trim test pytest signoff pending plots clean
+.PHONY: all trim test pytest signoff pending plots clean crossings
 
 all: test
 
@@ -27,3 +27,47 @@ plots:
 
 clean:
 	rm -rf build
+
+# crossings of the specification's ranges, outside CI
+CROSSING_CONFIG := crossings/dowsecv.toml
+CROSSINGS := ss_4v5_125c ss_5v5_m40c ss_5v5_125c ff_4v5_m40c ff_4v5_125c ff_5v5_m40c \
+	tt_5v0_m40c tt_5v0_125c ss_passives_low ff_passives_high
+CROSSING_BENCHES := phases switches loop trim_dnl function noise startup transfer
+# cores of each signoff sim, while make -j 8 spreads the runs over the machine
+SIM_JOBS ?= 1
+
+at_ss_4v5_125c := --corner ss_cold --at vdd=4.5 --at temp=125
+at_ss_5v5_m40c := --corner ss_cold --at vdd=5.5 --at temp=-40
+at_ss_5v5_125c := --corner ss_cold --at vdd=5.5 --at temp=125
+at_ff_4v5_m40c := --corner ff_hot --at vdd=4.5 --at temp=-40
+at_ff_4v5_125c := --corner ff_hot --at vdd=4.5 --at temp=125
+at_ff_5v5_m40c := --corner ff_hot --at vdd=5.5 --at temp=-40
+at_tt_5v0_m40c := --corner tt --at vdd=5.0 --at temp=-40
+at_tt_5v0_125c := --corner tt --at vdd=5.0 --at temp=125
+at_ss_passives_low := --corner ss_passives_low
+at_ff_passives_high := --corner ff_passives_high
+
+# the mismatch row of transfer is left out, trim_dnl keeps its 20 samples
+samples_transfer := --samples 0
+
+CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).run))
+
+# the longest runs first, so that make -j starts them early
+CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN)) \
+	$(filter-out %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN))
+CROSSING_INPUTS := $(CROSSING_CONFIG) $(wildcard signoff/*.toml cells/*.spice benches/*) \
+	$(filter-out dowsecv/crossings.py dowsecv/plots.py,$(wildcard dowsecv/*.py))
+crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \
+	--out build/crossings/$* -j $(SIM_JOBS))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m dowsecv.crossings --output doc/crossings.rst $(CROSSING_PLAN)
+
+# a failed run is recorded with its exit status, so make goes on to the document
+build/crossings/%.run: $(CROSSING_INPUTS)
+	@mkdir -p $(@D)
+	@echo "$(crossing_command)"
+	@date=$$(date -u +%Y-%m-%dT%H:%M:%SZ); start=$$(date +%s); \
+	$(crossing_command) > build/crossings/$*.log 2>&1; status=$$?; \
+	printf 'command: %s\ndate: %s\nexit: %s\nseconds: %s\n' "$(crossing_command)" $$date $$status \
+		$$(( $$(date +%s) - start )) > $@
