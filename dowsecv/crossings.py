@@ -14,6 +14,8 @@ from datetime import datetime
 RECORD_KEYS = ("command", "date", "exit", "seconds")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICT = re.compile(r"row (\S+), ([^:]+): (.*)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
+PRINTED = re.compile(rf"(\w+)=(none|(?:{NUMBER})(?:\.\.(?:{NUMBER})(?:\(sigma (?:{NUMBER})\))?)?)")
 STATUSES = ("met", "missed", "measured", "not measured")
 
 # printed figures that no row holds but the document must show
@@ -32,7 +34,9 @@ class Run:
     values: dict
     printed: dict
     limits: dict
+    corner: str
     missing_reports: list = field(default_factory=list)
+    faults: list = field(default_factory=list)
 
     @property
     def failed(self):
@@ -83,24 +87,26 @@ def read_values(path):
 
 
 def read_log(path, bench):
-    """signoff's verdict for each row, and every figure the bench printed, as printed."""
-    verdicts, printed = {}, {}
+    """signoff's verdict for each row, every figure the bench printed, and the faults of failed runs."""
+    verdicts, printed, faults = {}, {}, []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             line = line.rstrip("\n")
             match = VERDICT.fullmatch(line)
             if match:
-                name, status, detail = match.groups()
+                name, status = match[1], match[2]
                 if status.removesuffix(" on the schematic") not in STATUSES or name in verdicts:
                     raise ValueError(f"{path}:{number}: garbled verdict")
-                verdicts[name] = (status, detail)
+                verdicts[name] = status
             elif line.startswith(bench + " ") and ": " in line:
-                for item in line.partition(": ")[2].split(", "):
-                    name, equals, text = item.partition("=")
-                    if not equals or not name or not text:
-                        raise ValueError(f"{path}:{number}: garbled figure {item!r}")
-                    printed.setdefault(name, []).append(text)
-    return verdicts, printed
+                summary = re.sub(r" and \d+ more$", "", line.partition(": ")[2])
+                items = [PRINTED.fullmatch(item) for item in summary.split(", ")]
+                if not all(items):
+                    faults.append(line)
+                    continue
+                for item in items:
+                    printed.setdefault(item[1], []).append(item[2])
+    return verdicts, printed, faults
 
 
 def read_rows(config, seen=()):
@@ -147,7 +153,9 @@ def load_run(path):
     if named != bench or "out" not in options:
         raise ValueError(f"{path}: command does not run {bench} into its own folder")
     rows, _ = read_rows(config)
-    verdicts, printed = read_log(os.path.splitext(path)[0] + ".log", bench)
+    verdicts, printed, faults = read_log(os.path.splitext(path)[0] + ".log", bench)
+    if faults and record["exit"] == 0:
+        raise ValueError(f"{path}: garbled figures in a run that passed: {faults[0]}")
 
     values_path = os.path.join(options["out"], "spec", "values.csv")
     if record["exit"] != 0 and not os.path.exists(values_path):
@@ -163,8 +171,13 @@ def load_run(path):
         if name not in verdicts:
             if record["exit"] == 0:
                 raise ValueError(f"{path}: no verdict for row {name}")
-            verdicts[name] = ("no verdict", f"the run ended with exit status {record['exit']}")
-    for name, (status, _) in verdicts.items():
+            verdicts[name] = "no verdict"
+    if record["exit"] != 0 and not faults and "no verdict" in verdicts.values():
+        with open(os.path.splitext(path)[0] + ".log") as handle:
+            faults = [line.rstrip() for line in handle if line.strip()][-1:] or ["the log is empty"]
+    for name, status in verdicts.items():
+        if name not in rows:
+            raise ValueError(f"{path}: row {name} is not in {config}")
         if status.startswith(("met", "measured")) and name not in values:
             raise ValueError(f"{path}: row {name} is {status} but has no value")
     for name in values:
@@ -174,8 +187,9 @@ def load_run(path):
     missing_reports = [name for name in REPORTED.get(bench, ()) if name not in printed]
     if missing_reports and record["exit"] == 0:
         raise ValueError(f"{path}: {', '.join(missing_reports)} not printed")
-    limits = {name: rows.get(name, {}) for name in verdicts}
-    return Run(crossing, bench, record, verdicts, values, printed, limits, missing_reports)
+    limits = {name: rows[name] for name in verdicts}
+    return Run(crossing, bench, record, verdicts, values, printed, limits, options.get("corner", ""),
+               missing_reports, faults)
 
 
 def limit_text(row):
@@ -205,9 +219,11 @@ def span(numbers):
 
 
 def printed_span(texts):
+    if "none" in texts:
+        return "**none**"
     numbers = []
     for text in texts:
-        for part in text.split(".."):
+        for part in re.sub(r"\(sigma [^)]*\)$", "", text).split(".."):
             try:
                 numbers.append(float(part))
             except ValueError:
@@ -220,15 +236,21 @@ def is_failure(status):
     return not status.startswith(("met", "measured"))
 
 
+def binding(row, corner):
+    """Whether a row binds at a crossing of this corner; signoff judges every row at every crossing."""
+    if row.get("stretch"):
+        return "no, stretch"
+    if row.get("corners") and corner not in row["corners"]:
+        return f"no, {', '.join(row['corners'])} only"
+    return "yes"
+
+
 def mark(text, failed):
     return f"**{text}**" if failed else text
 
 
-def list_table(header, lines, widths=None):
-    out = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    out.append("")
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header, *lines]:
         for number, cell in enumerate(line):
             out.append(("   * - " if number == 0 else "     - ") + (str(cell) if str(cell) else ".."))
@@ -241,12 +263,12 @@ def crossing_line(name, runs, corners):
     vdd = options["at"].get("vdd", corner["vdd"])
     temp = options["at"].get("temp", corner["temp"])
     passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
-    return [name, options["corner"], corner["process"], passives, f"{float(vdd):g}", f"{float(temp):g}"]
+    return [name, options["corner"], corner["process"], passives, f"{float(vdd):.1f}", f"{float(temp):g}"]
 
 
 def row_lines(run):
     lines = []
-    for name, (status, detail) in run.verdicts.items():
+    for name, status in run.verdicts.items():
         found = run.values.get(name, [])
         failed = is_failure(status)
         value = span([item[0] for item in found]) if found else "no value"
@@ -258,7 +280,7 @@ def row_lines(run):
 
 
 def report_lines(run):
-    held = {row["figure"].rpartition(".")[2] for row in run.limits.values() if row}
+    held = {row["figure"].rpartition(".")[2] for row in run.limits.values()}
     lines = [[run.bench, name, printed_span(texts)] for name, texts in run.printed.items() if name not in held]
     lines += [[run.bench, name, "**not printed**"] for name in run.missing_reports]
     return lines
@@ -274,20 +296,24 @@ def render(plan):
     _, corners = read_rows(parse_command(runs[0].record["command"])[0])
 
     failures = [[run.crossing, run.bench, name, mark(span([item[0] for item in run.values[name]])
-                 if name in run.values else "no value", True), limit_text(run.limits[name]), status]
-                for run in runs for name, (status, _) in run.verdicts.items() if is_failure(status)]
+                 if name in run.values else "no value", True), limit_text(run.limits[name]), status,
+                 binding(run.limits[name], run.corner)]
+                for crossing_runs in by_crossing.values() for run in crossing_runs
+                for name, status in run.verdicts.items() if is_failure(status)]
     dates = sorted(run.record["date"] for run in runs)
 
-    out = ["Crossings of the specification's ranges", "=" * 40, "",
+    out = ["Crossings of the specification's ranges", "=" * 39, "",
            "This page is generated by ``python3 -m dowsecv.crossings`` (``make crossings``) from the runs",
-           "under build/crossings. Edit the generator or rerun the target, never this page.", "",
-           "dowsecv is signed off at the corners tt, ss_cold and ff_hot. Each block's shortest bench is",
-           "also run once, outside CI, at every crossing of the specification's supply, temperature and",
-           "passive ranges, and the transfer bench (trim at 27 C and 5.0 V, ladder at the crossing) runs",
-           "there too without its mismatch samples. Limits are the specification's. The status of each",
-           "row is signoff's own (met, missed, measured for a reported row, not measured), and every row",
-           "that is not met is printed in bold. The netlist column says whether a figure comes from the",
-           "schematic or the extracted layout.", "",
+           "under build/crossings, and is not edited by hand.", "",
+           "dowsecv is signed off at three corners: tt, ss_cold and ff_hot. Before the corners count as",
+           "closed, each block's shortest bench runs once outside CI at every crossing of the",
+           "specification's supply, temperature and passive ranges. The transfer bench runs there too,",
+           "trimmed at 27 C and 5.0 V with its ladder at the crossing and without its mismatch samples.",
+           "trim_dnl keeps its 20 mismatch samples.", "",
+           "Limits are the specification's, and each status is signoff's own verdict for that run (met,",
+           "missed, measured for a reported row, or not measured). A row that is not met is printed in",
+           "bold, as is the exit status of a run that failed. The netlist column says whether a figure",
+           "comes from the schematic or the extracted layout. Times are wall-clock seconds of each run.", "",
            f"These tables hold {len(runs)} runs made between {dates[0]} and {dates[-1]} (UTC).", ""]
 
     out += ["Crossings", "---------", ""]
@@ -297,7 +323,10 @@ def render(plan):
 
     out += ["Rows not met", "------------", ""]
     if failures:
-        out += list_table(["Crossing", "Bench", "Row", "Value", "Limit", "Status"], failures)
+        out += ["Every row that signoff did not find met is listed here. A stretch row binds nothing, and a",
+                "row that the specification limits to some corners (named after its limit) is judged at",
+                "every crossing all the same but binds only at crossings of those corners.", ""]
+        out += list_table(["Crossing", "Bench", "Row", "Value", "Limit", "Status", "Binds"], failures)
     else:
         out += ["Every row judged in these runs was met.", ""]
 
@@ -326,6 +355,10 @@ def render(plan):
                            for run in crossing_runs])
         out += ["Commands::", ""]
         out += [f"   {run.record['command']}" for run in crossing_runs] + [""]
+        faults = [fault for run in crossing_runs for fault in run.faults]
+        if faults:
+            out += ["signoff reported these faults::", ""]
+            out += [f"   {fault}" for fault in faults] + [""]
     return "\n".join(out).rstrip("\n") + "\n"
 
 

@@ -48,6 +48,8 @@ def test_known_answer(runs):
 
     failures = text.split("Rows not met")[1].split("Runs not made")[0]
     assert failures.count("   * - ss_4v5_125c") == 1
+    assert table_row("ss_4v5_125c", "transfer", "sensitivity", "**507.25**", "495 to 505",
+                     "missed on the schematic", "yes") in failures
 
 
 def test_limit_text():
@@ -55,6 +57,19 @@ def test_limit_text():
     assert crossings.limit_text({"max": 0.5}) == "at most 0.5"
     assert crossings.limit_text({"min": 475, "max": 525, "corners": ["tt"]}) == "475 to 525 (tt)"
     assert crossings.limit_text({"stretch": True}) == "reported, stretch"
+
+
+def test_binding():
+    assert crossings.binding({"max": 4}, "ss_cold") == "yes"
+    assert crossings.binding({"max": 4, "corners": ["tt"]}, "tt") == "yes"
+    assert crossings.binding({"max": 4, "corners": ["tt"]}, "ss_passives_low") == "no, tt only"
+    assert crossings.binding({"max": 2, "stretch": True}, "tt") == "no, stretch"
+
+
+def test_printed_span():
+    assert crossings.printed_span(["-13"]) == "-13"
+    assert crossings.printed_span(["4.324e+06..4.8965e+05"]) == "4.8965e+05 to 4.324e+06"
+    assert crossings.printed_span(["0.01495(sigma 0.00332)", "0.00341"]) == "0.00341 to 0.01495"
 
 
 def test_failed_run_is_recorded(runs):
@@ -65,6 +80,16 @@ def test_failed_run_is_recorded(runs):
     assert table_row("transfer", "sensitivity", "495 to 505", "**no value**", "mV/pF", "..",
                      "**no verdict**") in text
     assert table_row("transfer", "offset_code", "**not printed**") in text
+    assert "   SIGNOFF ERROR: ngspice stopped" in text
+
+
+def test_fault_of_failed_run_is_recorded(runs):
+    edit(TRANSFER + ".log", "offset_before_trim_mv=131.9, offset_code=-13, gain_code=0, "
+         "trim_sensitivity_mv_per_pf=499.1, sensitivity_mv_per_pf=507.25, offset_mv=-1.91",
+         "ngspice: timestep too small; see runs/ss_4v5_125c/transfer/spec/transfer/run.log")
+    text = crossings.render(PLAN)
+    assert "   transfer ss_cold temp=125.0 vdd=4.5: ngspice: timestep too small" in text
+    assert table_row("transfer", "gain_code", "**not printed**") in text
 
 
 @pytest.mark.parametrize("path", [PHASES + "/spec/values.csv", PHASES + ".log"])
@@ -99,7 +124,7 @@ def test_missing_report(runs):
     (PHASES + ".run", "date: 2026-12-20T20:51:31Z", "date: Sunday"),
     (PHASES + ".log", "met on the schematic: 2.44167", "mett: 2.44167"),
     (PHASES + ".log", "settle=2.4417e-06", "settle 2.4417e-06"),
-    (TRANSFER + ".log", "offset_code=-13", "offset_code=-1 3"),
+    (PHASES + ".log", "t_settle_us=2.4417", "t_settle_us=2.4 417"),
 ])
 def test_garbled_line(runs, path, old, new):
     edit(path, old, new)
