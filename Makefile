@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout extract layout-plot signoff pending plots clean crossings
+.PHONY: all trim test pytest layout layout-plot signoff pending plots clean crossings
 
 all: test
 
@@ -21,15 +21,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl > magic.log 2>&1 < /dev/null
 	test -s build/layout/cap_array.gds
 
-# capacitance of the drawn array, with the MIM plates shielding metal 3 from metal 4
-extract: layout
-	$(PYTHON) layout/extract.py build/layout/cap_array.gds build/layout/cap_array.pex.spice
-
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/cap_array.gds -rd png=doc/plots/cap_array.png
 
 # every configuration in signoff/, whatever fails
-signoff: extract
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; exit $$status
 
 pending:
@@ -42,8 +38,8 @@ test: pytest pending signoff
 plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
 
-build/layout/cap_array.pex.spice: layout/cap_array.tcl layout/extract.py cells/cap_array.spice
-	$(MAKE) extract
+build/layout/cap_array.gds: layout/cap_array.tcl
+	$(MAKE) layout
 
 clean:
 	rm -rf build
@@ -75,7 +71,7 @@ CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENC
 # the longest runs first, so that make -j starts them early
 CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN)) \
 	$(filter-out %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN))
-CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.pex.spice $(wildcard signoff/*.toml cells/*.spice benches/*) \
+CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice benches/*) \
 	$(filter-out dowsecv/crossings.py dowsecv/plots.py,$(wildcard dowsecv/*.py))
 crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \
 	--out build/crossings/$* -j $(SIM_JOBS))

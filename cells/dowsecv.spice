@@ -16,15 +16,16 @@ xarray vdd vss mass ota_out trim rst rst_b gain4 gain3 gain2 gain1 gain0 offset4
 + cap_array
 xsample vdd vss vcom ota_out out clamp clamp_b hold hold_b cds_sample_hold
 
-* estimated wire loads
-cw_mass mass vss 150f
-cw_ota_out ota_out vss 300f
-cw_trim trim vss 100f
+* estimated wire loads between the blocks; the drawn cap_array carries its own, so the nets
+* that enter it keep only their share outside it
+cw_mass mass vss 60f
+cw_ota_out ota_out vss 200f
+cw_trim trim vss 90f
 cw_top top vss 100f
 cw_bot bot vss 100f
 cw_out out vss 100f
-cw_rst rst vss 60f
-cw_rst_b rst_b vss 60f
+cw_rst rst vss 55f
+cw_rst_b rst_b vss 55f
 cw_clamp clamp vss 40f
 cw_clamp_b clamp_b vss 40f
 cw_hold hold vss 40f

@@ -86,8 +86,11 @@ proc mim_width {side} {
     return [expr {$side + 1.86}]
 }
 
-proc mim {side} {
-    return [generate cap_array_mim_[name $side] sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
+# C_f plates take their top contact as a strip on the west edge: metal 4 over a whole plate
+# would be extracted as wiring to the bottom plate on top of the MIM model
+proc mim {side {coverage 100}} {
+    set cell cap_array_mim_[name $side]_[string map {+ w} $coverage]
+    return [generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side ccov $coverage]]
 }
 
 # rings of one row share their height, so that their metal strips line up as rails
@@ -224,7 +227,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 
 # feedback base plates, mirrored about the array; bottom plates to ota_out
-set base_cell [mim $base_side]
+set base_cell [mim $base_side +1]
 set half_top [expr {$base_side / 2.0 - 0.195}]
 set tab_left 0.26
 set tab_right [expr {$right_edge + $base_width - 0.26}]
@@ -256,7 +259,7 @@ set gain_y [expr {$gain_bottom + $largest / 2.0 + 0.2}]
 set x [expr {$left_edge + 1.6}]
 foreach side $gain_sides bit {0 1 2 3 4} {
     set width [mim_width $side]
-    place [mim $side] [expr {$x + $width / 2.0}] $gain_y
+    place [mim $side +1] [expr {$x + $width / 2.0}] $gain_y
     rect m4 [expr {$x - 1.8}] [expr {$gain_y - 0.8}] [expr {$x + 0.5}] [expr {$gain_y + 0.8}]
     via 4 [expr {$x - 0.8}] $gain_y
     set tab [expr {$x + $width - 0.26}]
