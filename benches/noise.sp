@@ -33,22 +33,36 @@ iisland 0 xdut.xcore.xsample.clamp_node dc 0 ac {island_probe*1u}
 
 * the kit gives a fully-on nfet_g5v0d10v5 negative channel noise; a 1 A injection across each
 * such switch in the signal path gives the transimpedance to the ota output, so that the
-* estimate can put 4kT gds in its place
+* estimate can put 4kT gds in its place.
 .param switch0=0 switch1=0 switch2=0 switch3=0 switch4=0 switch5=0 switch6=0 switch7=0 switch8=0 switch9=0 switch10=0 switch11=0 switch12=0 switch13=0
 iswitch0 top vn dc 0 ac {switch0}
 iswitch1 xdut.xcore.trim vn dc 0 ac {switch1}
-iswitch2 xdut.xcore.xarray.gain_plate4 xdut.ota_out dc 0 ac {switch2}
-iswitch3 xdut.xcore.xarray.gain_plate0 0 dc 0 ac {switch3}
-iswitch4 xdut.xcore.xarray.gain_plate1 0 dc 0 ac {switch4}
-iswitch5 xdut.xcore.xarray.gain_plate2 0 dc 0 ac {switch5}
-iswitch6 xdut.xcore.xarray.gain_plate3 0 dc 0 ac {switch6}
-iswitch7 xdut.xcore.xarray.offset_plate0 0 dc 0 ac {switch7}
-iswitch8 xdut.xcore.xarray.offset_plate1 0 dc 0 ac {switch8}
-iswitch9 xdut.xcore.xarray.offset_plate2 0 dc 0 ac {switch9}
-iswitch10 xdut.xcore.xarray.offset_plate3 0 dc 0 ac {switch10}
-iswitch11 xdut.xcore.xarray.offset_plate4 0 dc 0 ac {switch11}
-iswitch12 xdut.xcore.xsample.clamp_node out dc 0 ac {switch12}
-iswitch13 out adc dc 0 ac {switch13}
+iswitch2 xdut.xcore.xsample.clamp_node out dc 0 ac {switch2}
+iswitch3 out adc dc 0 ac {switch3}
+
+* the drawn array's extraction renumbers its devices, so its switches are named by their nets
+* (the estimate finds each one in the netlist) and their gds is read from a replica at the same
+* bias, drain and source shorted so that it adds no channel noise
+iswitch4 xdut.xcore.xarray.gain_plate4 xdut.ota_out dc 0 ac {switch4}
+iswitch5 xdut.xcore.xarray.gain_plate0 0 dc 0 ac {switch5}
+iswitch6 xdut.xcore.xarray.gain_plate1 0 dc 0 ac {switch6}
+iswitch7 xdut.xcore.xarray.gain_plate2 0 dc 0 ac {switch7}
+iswitch8 xdut.xcore.xarray.gain_plate3 0 dc 0 ac {switch8}
+iswitch9 xdut.xcore.xarray.offset_plate0 0 dc 0 ac {switch9}
+iswitch10 xdut.xcore.xarray.offset_plate1 0 dc 0 ac {switch10}
+iswitch11 xdut.xcore.xarray.offset_plate2 0 dc 0 ac {switch11}
+iswitch12 xdut.xcore.xarray.offset_plate3 0 dc 0 ac {switch12}
+iswitch13 xdut.xcore.xarray.offset_plate4 0 dc 0 ac {switch13}
+xreplica0 xdut.xcore.xarray.gain_plate4 gain4 xdut.xcore.xarray.gain_plate4 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica1 xdut.xcore.xarray.gain_plate0 xdut.xcore.xarray.gain0_b xdut.xcore.xarray.gain_plate0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica2 xdut.xcore.xarray.gain_plate1 xdut.xcore.xarray.gain1_b xdut.xcore.xarray.gain_plate1 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica3 xdut.xcore.xarray.gain_plate2 xdut.xcore.xarray.gain2_b xdut.xcore.xarray.gain_plate2 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica4 xdut.xcore.xarray.gain_plate3 xdut.xcore.xarray.gain3_b xdut.xcore.xarray.gain_plate3 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica5 xdut.xcore.xarray.offset_plate0 xdut.xcore.xarray.ofs0_b xdut.xcore.xarray.offset_plate0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica6 xdut.xcore.xarray.offset_plate1 xdut.xcore.xarray.ofs1_b xdut.xcore.xarray.offset_plate1 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica7 xdut.xcore.xarray.offset_plate2 xdut.xcore.xarray.ofs2_b xdut.xcore.xarray.offset_plate2 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica8 xdut.xcore.xarray.offset_plate3 xdut.xcore.xarray.ofs3_b xdut.xcore.xarray.offset_plate3 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica9 xdut.xcore.xarray.offset_plate4 xdut.xcore.xarray.ofs4_b xdut.xcore.xarray.offset_plate4 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 op
@@ -85,96 +99,96 @@ alterparam switch2=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_tg_n4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xgain_tg_n4.raw h2 gds
+let gds = 0*h2 + @m.xdut.xcore.xsample.xhold_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xsample.xhold_n.raw h2 gds
 alterparam switch2=0
 
 alterparam switch3=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xgain_off0.raw h2 gds
+let gds = 0*h2 + @m.xadc_track_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xadc_track_n.raw h2 gds
 alterparam switch3=0
 
 alterparam switch4=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xgain_off1.raw h2 gds
+let gds = 0*h2 + @m.xreplica0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~gain_plate4~ota_out~gain4.raw h2 gds
 alterparam switch4=0
 
 alterparam switch5=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xgain_off2.raw h2 gds
+let gds = 0*h2 + @m.xreplica1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~gain_plate0~vss~gain0_b.raw h2 gds
 alterparam switch5=0
 
 alterparam switch6=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xgain_off3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xgain_off3.raw h2 gds
+let gds = 0*h2 + @m.xreplica2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~gain_plate1~vss~gain1_b.raw h2 gds
 alterparam switch6=0
 
 alterparam switch7=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xofs_off0.raw h2 gds
+let gds = 0*h2 + @m.xreplica3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~gain_plate2~vss~gain2_b.raw h2 gds
 alterparam switch7=0
 
 alterparam switch8=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xofs_off1.raw h2 gds
+let gds = 0*h2 + @m.xreplica4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~gain_plate3~vss~gain3_b.raw h2 gds
 alterparam switch8=0
 
 alterparam switch9=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xofs_off2.raw h2 gds
+let gds = 0*h2 + @m.xreplica5.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~offset_plate0~vss~ofs0_b.raw h2 gds
 alterparam switch9=0
 
 alterparam switch10=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xofs_off3.raw h2 gds
+let gds = 0*h2 + @m.xreplica6.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~offset_plate1~vss~ofs1_b.raw h2 gds
 alterparam switch10=0
 
 alterparam switch11=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xarray.xofs_off4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xarray.xofs_off4.raw h2 gds
+let gds = 0*h2 + @m.xreplica7.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~offset_plate2~vss~ofs2_b.raw h2 gds
 alterparam switch11=0
 
 alterparam switch12=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xsample.xhold_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xsample.xhold_n.raw h2 gds
+let gds = 0*h2 + @m.xreplica8.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~offset_plate3~vss~ofs3_b.raw h2 gds
 alterparam switch12=0
 
 alterparam switch13=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xadc_track_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xadc_track_n.raw h2 gds
+let gds = 0*h2 + @m.xreplica9.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xarray~cap_array~offset_plate4~vss~ofs4_b.raw h2 gds
 alterparam switch13=0
 
 * test charge

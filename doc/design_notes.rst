@@ -269,5 +269,14 @@ MIM top plate counted twice
    capacitance, although the device model already holds it: 40.9 fF for one 21.41 um plate and
    1.05 fF for one offset unit, each extracted alone. The extracted array therefore carries 174 fF
    from mass to ota_out, about 4 % of C_f, and 1.6 to 1.9 fF from mass to each offset unit's
-   bottom plate. The error follows plate area, so the trim's DNL hardly moves. It is not
-   corrected.
+   bottom plate. The error follows plate area, so the trim's DNL hardly moves, but it moved every
+   gain code down by about five, and at ss_cold the trim would have needed a code below zero.
+
+   The kit's technology places the MIM planes after every metal in its plane order, so the MIM
+   plate does not shield metal 3 from metal 4 in the extraction. An extraction with the planes in
+   their physical order gave 21 fF from mass to ota_out, which confirmed the cause. The base and
+   gain plates are now drawn with the generator's contact coverage at its least (ccov +1), which
+   puts the top contact and its metal 4 on a strip along the plate's inner edge. signoff's
+   extraction then gives 24 fF from mass to ota_out, of which about 12 fF is the residue of the
+   strip, 0.3 % of C_f. The offset units keep their full contact, because the metal 4 column that
+   joins their top plates covers them anyway.

@@ -160,13 +160,57 @@ def input_noise(frequency, psd, figures, fs, kelvin):
     return np.sqrt(density), np.sqrt(density) / gain
 
 
-def run_spectrum(folder, kelvin, noise_file="noise.raw", switch_files="switch.*.raw"):
+def subcircuits(text):
+    """Instance lines of every subcircuit in a SPICE netlist, continuation lines joined."""
+    cells, current = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] == "x":
+            current.append([word.lower() for word in words if "=" not in word])
+    return cells
+
+
+def resolve_switch(key, cells):
+    """Device path of the nfet_g5v0d10v5 named by path~cell~net~net~gate, found by its connections.
+
+    An extracted layout renumbers its devices, so a switch inside it is named by the nets it joins;
+    exactly one nfet of the cell must join those nets with that gate.
+    """
+    parts = key.lower().split("~")
+    if len(parts) != 5:
+        raise ValueError(f"switch key {key!r} is not path~cell~net~net~gate")
+    path, cell, first, second, gate = parts
+    if cell not in cells:
+        raise ValueError(f"switch {key}: the netlist has no subcircuit {cell}")
+    found = [words[0] for words in cells[cell]
+             if len(words) >= 6 and words[5].endswith("nfet_g5v0d10v5") and words[2] == gate
+             and sorted((words[1], words[3])) == sorted((first, second))]
+    if len(found) != 1:
+        raise ValueError(f"switch {key}: {len(found)} nfets of {cell} join {first} and {second} "
+                         f"with gate {gate}, not one")
+    return f"{path}.{found[0]}"
+
+
+def run_spectrum(folder, kelvin, noise_file="noise.raw", switch_files="switch.*.raw", netlist="cells.spice"):
     """The corrected ota output PSD of one noise bench run folder."""
     vectors = read_raw(os.path.join(folder, noise_file))
     frequency = np.real(vectors["frequency"])
     switches = {}
+    cells = None
     for path in sorted(glob.glob(os.path.join(folder, switch_files))):
         device = os.path.basename(path)[len("switch."):-len(".raw")]
+        if "~" in device:
+            if cells is None:
+                with open(os.path.join(folder, netlist)) as handle:
+                    cells = subcircuits(handle.read())
+            device = resolve_switch(device, cells)
         data = read_raw(path)
         if not np.allclose(np.real(data["frequency"]), frequency, rtol=1e-9):
             raise ValueError(f"{path}: frequency grid differs from the noise run")

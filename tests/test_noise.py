@@ -170,3 +170,36 @@ def test_log_without_figures_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_FCLK", "62500")
     with pytest.raises(SystemExit):
         noise.main([str(RUN), "--noise", "noise.txt", "--log", "noise.txt"])
+
+
+NETLIST = """.subckt cap_array vdd vss mass ota_out gain4
+X0 gain_plate1 gain1 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.1218 pd=1.42 w=0.42 l=0.5
+X7 ota_out gain4 gain_plate4 vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 w=1 l=0.5
+X8 gain_plate4 gain4_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=0.5
+X9 mass gain_plate4 sky130_fd_pr__cap_mim_m3_1 l=16.37 w=16.37
+X12 gain_plate0 gain0_b
++ vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+.ends
+"""
+
+
+def test_switch_found_by_its_nets_in_either_order():
+    cells = noise.subcircuits(NETLIST)
+    key = "xdut.xcore.xarray~cap_array~gain_plate4~ota_out~gain4"
+    assert noise.resolve_switch(key, cells) == "xdut.xcore.xarray.x7"
+    assert noise.resolve_switch("xdut.xcore.xarray~cap_array~vss~gain_plate0~gain0_b", cells) == "xdut.xcore.xarray.x12"
+
+
+@pytest.mark.parametrize("key", ["xdut.xcore.xarray~cap_array~gain_plate4~ota_out~gain3",
+                                 "xdut.xcore.xarray~cap_array~gain_plate4~vss~gain4",
+                                 "xdut.xcore.xarray~other~gain_plate4~ota_out~gain4",
+                                 "xdut.xcore.xarray~cap_array~gain_plate4~ota_out"])
+def test_switch_not_found_or_garbled_fails(key):
+    with pytest.raises(ValueError):
+        noise.resolve_switch(key, noise.subcircuits(NETLIST))
+
+
+def test_two_matching_switches_fail():
+    doubled = NETLIST.replace(".ends", "X20 gain_plate4 gain4 ota_out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends")
+    with pytest.raises(ValueError, match="2 nfets"):
+        noise.resolve_switch("xdut.xcore.xarray~cap_array~gain_plate4~ota_out~gain4", noise.subcircuits(doubled))
