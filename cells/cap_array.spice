@@ -1,10 +1,10 @@
 .subckt cap_array vdd vss mass ota_out trim rst rst_b gain4 gain3 gain2 gain1 gain0 ofs4 ofs3 ofs2 ofs1 ofs0
 
-* feedback base, four plates of about 0.93 pF; C_f is re-centred by their side alone
-xbase0 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.38 l=21.38
-xbase1 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.38 l=21.38
-xbase2 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.38 l=21.38
-xbase3 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.38 l=21.38
+* feedback base, four plates of about 0.92 pF; C_f is re-centred by their side alone
+xbase0 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xbase1 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xbase2 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xbase3 mass ota_out sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 
 * reset switch
 xreset_p mass rst_b ota_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=4  $ carries the switch at 2.5 V; sized for ss at 125 C

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import matplotlib
@@ -14,19 +13,20 @@ import numpy as np  # noqa: E402
 from .dnl import read_codes, signed_charge  # noqa: E402
 from .ladder import fit_ladder  # noqa: E402
 from .noise import run_spectrum  # noqa: E402
-from .trim import LADDER  # noqa: E402
+from .trim import LADDER, read_rungs  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURE = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
-LADDER_POINT = re.compile(r"^@@point offset=(\S+) gain=(\S+) deflection=(\S+) held=(\S+) prior=\S+")
+VIEW = "cap_array extracted"
 
 
 def ladder_points(log, vcom=2.5):
-    """The last ladder of a transfer log: five points at the final codes."""
-    points = [match.groups() for match in map(LADDER_POINT.match, open(log)) if match]
-    if len(points) < len(LADDER):
+    """The last sample of each rung of the ladder transient in a transfer log."""
+    with open(log) as handle:
+        rungs = read_rungs(handle, settle=float("inf"))
+    if sorted(rungs) != sorted(LADDER):
         raise ValueError(f"{log}: no complete ladder")
-    return {float(deflection) * 1e-12: float(held) - vcom for _, _, deflection, held in points[-len(LADDER):]}
+    return {deflection: last - vcom for deflection, (_, last) in rungs.items()}
 
 
 def figure():
@@ -56,7 +56,7 @@ def transfer(runs, folder):
     axis.set_ylabel("out - vcom (mV)")
     residual_axis.set_ylabel("deviation from the line (mV), dashed")
     axis.legend(fontsize=7, loc="upper left")
-    axis.set_title("trimmed transfer, schematic", fontsize=9)
+    axis.set_title(f"trimmed transfer, {VIEW}", fontsize=9)
     save(fig, folder, "transfer.png")
 
 
@@ -67,7 +67,7 @@ def noise(runs, folder):
         axis.loglog(frequency, np.sqrt(psd) * 1e9, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("ota output noise (nV/rtHz)")
-    axis.set_title("transfer phase, switch channel noise corrected, schematic", fontsize=9)
+    axis.set_title(f"transfer phase, switch channel noise corrected, {VIEW}", fontsize=9)
     axis.legend(fontsize=7)
     save(fig, folder, "noise.png")
 
@@ -86,7 +86,7 @@ def loop(runs, folder):
     axis.set_ylabel("loop gain (dB)")
     phase_axis.set_ylabel("loop phase (deg), faint")
     axis.legend(fontsize=6, ncol=2)
-    axis.set_title("loop gain at the ota output, schematic", fontsize=9)
+    axis.set_title(f"loop gain at the ota output, {VIEW}", fontsize=9)
     save(fig, folder, "loop.png")
 
 
@@ -97,7 +97,7 @@ def trim_array(runs, folder):
     axis.plot(codes[1:], np.diff(charge) / lsb - 1, "o", markersize=3)
     axis.set_xlabel("signed offset code (step ending at)")
     axis.set_ylabel("DNL (LSB)")
-    axis.set_title(f"offset trim, LSB {lsb * 1e15:.2f} fF, mismatch sample 1, schematic", fontsize=9)
+    axis.set_title(f"offset trim, LSB {lsb * 1e15:.2f} fF, mismatch sample 1, {VIEW}", fontsize=9)
     save(fig, folder, "trim_dnl.png")
 
 

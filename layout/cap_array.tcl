@@ -1,6 +1,6 @@
 # plate sides in um, on a 10 nm grid so that half a side stays on the 5 nm grid;
 # base_side sets C_f and must follow cells/cap_array.spice
-set base_side 21.38
+set base_side 21.3
 set gain_sides {3.98 5.69 8.11 11.53 16.37}
 set unit_side 3.01
 
