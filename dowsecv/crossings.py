@@ -20,7 +20,7 @@ STATUSES = ("met", "missed", "measured", "not measured")
 
 # printed figures that no row holds but the document must show
 REPORTED = {
-    "transfer": ("offset_code", "gain_code"),
+    "transfer": ("offset_code", "gain_code", "gain_code_fraction"),
     "function": ("offset_mv",),
 }
 
