@@ -106,8 +106,11 @@ Trim and feedback array
 Gain window off centre
    With the drained hold k fell from 0.89 to 0.84. A C_base of 3.72 pF with 34.1 fF steps gave
    fractional codes of 0.21 at ss_cold and 30.30 at ff_hot, 0.71 and 1.20 codes inside the ends.
-   The base plates went from 21.41 to 21.385 um (3.71 pF), which gives 0.46 and 30.55, about
-   0.95 code inside each end.
+   The base plates went from 21.41 to 21.385 um (3.71 pF), which gave 0.46 and 30.55 on the
+   schematic. The extracted array then read -0.18 and 29.47, because its wiring from mass to
+   ota_out and the residue of the MIM top-plate strips add about 0.65 % to C_f. The plates are now
+   21.3 um (3.68 pF), which gives 0.61 at ss_cold and 30.28 at ff_hot on the extracted array, 1.1
+   and 1.2 codes inside the ends.
 
 Switches at ss and 125 C
    The crossings showed the reset switch at 334 ohm at ss with 4.5 V and 125 C, against 300, and

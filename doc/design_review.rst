@@ -40,9 +40,8 @@ case 8, and a reading of the first cut's netlists and waveforms added cases 9 to
      - blocks sensitivity
      - Each gain bit is one plate of 2^i steps of 36 fF, the base is made of four large plates,
        and its value is set from the measured k.
-     - ``transfer`` prints ``gain_code`` at every corner; ``sensitivity`` at ss_cold and ff_hot.
-       The crossing with the passives opposite the transistors has not been run yet and is listed
-       in signoff/pending.
+     - ``transfer`` prints ``gain_code`` at every corner; ``sensitivity`` at ss_cold and ff_hot;
+       the crossings with the passives opposite the transistors (doc/crossings.rst)
    * - 4
      - In the transfer phase the summing node has no DC path. gmin leaves the OTA output at a rail,
        below 0 V at ff_hot, and the margin or noise figure means nothing.
@@ -136,7 +135,9 @@ case 8, and a reading of the first cut's netlists and waveforms added cases 9 to
        0.8 % steps cover +-12.4 %, so the window was spent by the MIM corner alone and sat off
        centre.
      - degrades margin
-     - C_base re-centred at 3.72 pF with C_step of 34.1 fF, 0.8 % of the centred C_f. The trim
-       prints the fractional code and stops with an error outside -0.5 to 31.5.
+     - C_step of 34.1 fF, 0.8 % of the centred C_f, and C_base re-centred from the measured codes
+       (3.68 pF, set on the extracted array). The trim prints the fractional code and stops with
+       an error outside -0.5 to 31.5.
      - ``transfer`` prints ``gain_code_fraction`` at every corner and crossing;
-       ``tests/test_trim.py`` for the window check
+       ``tests/test_trim.py`` for the window check; with the extracted array the codes are
+       0.61 at ss_cold and 30.28 at ff_hot

@@ -24,66 +24,93 @@ capacitor are set by a Python trim procedure at 27 C.
 
 | cell | contents |
 |---|---|
-| phase_generator | clock buffer, non-overlapping phases, settle delay from a mirrored bias current into a MIM capacitor |
+| phase_generator | clock buffer, non-overlapping phases, settle and drain timers from mirrored bias currents into gate-oxide capacitors, each tripped one PMOS source-gate voltage below vdd |
 | excitation | plate drivers (PMOS to vp, NMOS to vn) and the offset-trim driver, whose phase follows offset[5] |
-| ota | NMOS-input telescopic cascode, PMOS common-source second stage, 8.3 pF Miller capacitor with a poly nulling resistor |
-| cap_array | C_f base (3.97 pF), gain bits of 36 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch |
+| ota | NMOS-input telescopic cascode (210 uA tail, 180/7 input pair), PMOS common-source second stage, 25 pF Miller capacitor with a 0.8 kohm poly nulling resistor |
+| cap_array | C_f base (3.68 pF), gain bits of 34.1 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch; drawn in Magic (layout/cap_array.tcl) |
 | cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF) |
 
-cells/dowsecv.spice wires the blocks and carries the estimated wire loads. Pins, timing and
-electrical tables are in doc/datasheet.rst.
+cells/dowsecv.spice wires the blocks and carries the estimated wire loads between them. The hold
+closes about 3.6 us after clk rises, while the clamp and the reset switch are closed, so that the
+hold capacitor and `out` return to vcom and no sample survives into the next period. Pins,
+timing and electrical tables are in doc/datasheet.rst.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from one `signoff run
-signoff/dowsecv.toml` of this revision; the bench that made each one is named. Corners: tt is
-5.0 V and 27 C; ss_cold is ss at 4.5 V and -40 C with resistors and capacitors high; ff_hot is ff
-at 5.5 V and 125 C with resistors and capacitors low. The noise figure is an estimate from .noise
-with CDS weighting and folding, because ngspice has no periodic noise analysis.
+The figures below come from one `signoff run signoff/dowsecv.toml` of this revision. cap_array is
+simulated from its extracted layout (Magic, capacitance only) in every row; the other four blocks
+are schematics with estimated wire loads. signoff's table calls every such row "met on the
+schematic", although its notes name cap_array as extracted. Corners: tt is 5.0 V and 27 C;
+ss_cold is ss at 4.5 V and -40 C with resistors and capacitors high; ff_hot is ff at 5.5 V and
+125 C with resistors and capacitors low. The crossings column gives the worst value of the ten
+crossings of the supply, temperature and passive ranges (`make crossings`, recorded in
+doc/crossings.rst). Margin is the share of the row's window left at the worst corner or crossing:
+of the limit itself for a one-sided row, of the half-window for a two-sided one. The noise is an
+estimate from .noise with CDS weighting and folding, because ngspice has no periodic noise
+analysis.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| untrimmed sensitivity, mid-scale codes | 475 to 525 (tt), 425 to 575 mV/pF | 489.6 | 435.1 | 555.3 | function |
-| sensitivity after gain trim | 495 to 505 mV/pF | 501.5 | 498.3 | 500.4 | transfer |
-| offset after trim | within 15 mV | 1.76 | -1.91 | 0.72 | transfer |
-| offset after trim, 8 mismatch samples | within 15 mV | 1.72 to 1.81 | | | transfer |
-| offset before trim (reported) | | 148.4 | 131.9 | 168.4 | transfer |
-| trim codes (offset, gain) | | -15, 13 | -13, 0 | -18, 30 | transfer |
-| nonlinearity over +-2 pF | at most 0.1 % FS | 0.0069 | 0.0064 | 0.0080 | transfer |
-| input noise at 100 Hz (estimate) | at most 4 aF/rtHz | 2.51 | 2.12 | 3.16 | noise |
-| phase margin, reset | at least 50 deg | 81.2 | 87.7 | 74.6 | loop |
-| phase margin, transfer | at least 50 deg | 93.1 | 94.3 | 92.0 | loop |
-| supply current | at most 1.2 mA (tt) | 0.596 | | | supply |
-| start-up to 5 mV | at most 200 us | 38.0 | 38.0 | 38.0 | startup |
-| offset-trim DNL, 20 mismatch samples | at most 0.5 LSB | 0.0035 to 0.0154 | | | trim_dnl |
-| offset trim monotonic, 20 mismatch samples | every code | yes | | | trim_dnl |
-| t_nov, every gap | 20 to 60 ns | 36.3 to 40.1 | 38.9 to 43.8 | 35.0 to 36.4 | phases |
-| t_settle | 1.5 to 2.5 us | 2.00 | 2.20 | 1.80 | phases |
-| transfer window, 45 % low time | at least 4.3 us | 5.12 | 4.92 | 5.33 | phases |
-| reset switch | at most 300 ohm | 240 | 223 | 274 | switches |
-| plate switches | at most 250 ohm | 179 | 145 | 224 | switches |
-| offset after trim, C_B 300 fF above C_T | within 15 mV | 1.32 | | | transfer_reversed |
-| offset code chosen, C_B above C_T | positive | +15 | | | transfer_reversed |
-| model against transistors | at most 1.5 % | not built | | | model |
+| row | limit | tt | ss_cold | ff_hot | crossings | margin | bench |
+|---|---|---|---|---|---|---|---|
+| untrimmed sensitivity, mid-scale codes | 475 to 525 mV/pF (tt) | 492.3 | | | | 69 % | function |
+| untrimmed sensitivity, mid-scale codes | 425 to 575 mV/pF | 492.3 | 438.0 | 557.7 | 437.9 to 557.6 | 17 % | function |
+| sensitivity after gain trim | 495 to 505 mV/pF | 499.9 | 498.3 | 500.8 | 498.2 to 500.8 | 64 % | transfer |
+| offset after trim | within 15 mV | 0.43 | 0.19 | 4.05 | -1.94 to 5.58 | 63 % | transfer |
+| offset after trim, 8 mismatch samples | within 15 mV | 0.39 to 0.59 | | | | 96 % | transfer |
+| offset before trim (reported) | | 149.7 | 133.0 | 169.6 | | | transfer |
+| trim codes (offset, gain, fractional gain) | gain -0.5 to 31.5 | -14, 14, 14.10 | -12, 1, 0.61 | -16, 30, 30.28 | 0.61 to 30.28 | | transfer |
+| nonlinearity over +-2 pF | at most 0.1 % FS | 0.0069 | 0.0052 | 0.0064 | 0.0161 | 84 % | transfer |
+| sample memory, ladder | within 0.5 % of a step | -0.002 | 0.000 | 0.006 | -0.050 to 0.026 | 90 % | transfer |
+| sample memory, +1 pF step | within 0.5 % of the step | 0.008 | 0.000 | -0.022 | -0.004 to 0.004 | 96 % | function |
+| input noise at 100 Hz (estimate) | at most 4 aF/rtHz | 1.60 | 1.53 | 1.78 | 1.94 | 52 % | noise |
+| phase margin, reset | at least 50 deg | 76.8 | 83.5 | 70.2 | 69.8 | 40 % | loop |
+| phase margin, transfer | at least 50 deg | 92.1 | 93.2 | 91.3 | 91.2 | 82 % | loop |
+| supply current | at most 1.2 mA (tt) | 0.745 | | | | 38 % | supply |
+| start-up to 5 mV | at most 200 us | 22.0 | 22.0 | 22.0 | 22.0 | 89 % | startup |
+| offset-trim DNL, 20 mismatch samples | at most 0.5 LSB | 0.022 to 0.059 | | | 0.065 | 87 % | trim_dnl |
+| offset trim monotonic, 20 mismatch samples | every code | yes | | | yes | | trim_dnl |
+| t_nov, every gap | 20 to 60 ns | 38.7 to 40.4 | 41.5 to 42.4 | 34.3 to 36.9 | 28.1 to 51.4 | 41 % | phases |
+| t_settle | 1.5 to 2.5 us | 2.00 | 2.12 | 1.87 | 1.84 to 2.12 | 67 % | phases |
+| t_drain | 3.2 to 4.0 us | 3.59 | 3.83 | 3.37 | 3.31 to 3.83 | 26 % | phases |
+| transfer window, 45 % low time | at least 4.3 us | 5.12 | 4.99 | 5.27 | 5.00 | 16 % | phases |
+| reset switch | at most 300 ohm | 203 | 186 | 233 | 276 | 8 % | switches |
+| plate switches | at most 250 ohm | 112 to 148 | 103 to 120 | 136 to 185 | 205 | 18 % | switches |
+| offset after trim, C_B 300 fF above C_T | within 15 mV | 3.47 | | | | 77 % | transfer_reversed |
+| offset code chosen, C_B above C_T | positive | +14 | | | | | transfer_reversed |
+| model against transistors | at most 1.5 % | not built | | | | | model |
 
-Every row above is met except the model row, whose bench does not exist yet. The stretch rows
-give 1.76 mV of residual offset against 5 mV (met) and 3.16 aF/rtHz of noise against 2 (missed
-at every corner). Extraction, the model and the drawn array are listed in signoff/pending.
+Every row above is met at every corner and every crossing except the model row, whose bench
+does not exist yet. The binding rows of the specification keep at least 20 % of their window.
+The project's own rows for the transfer window, the reset switch and the plate switches keep
+less at the crossings, but hold. The stretch rows give 4.05 mV of residual offset against 5 mV
+(met at the corners, 5.58 mV at ff with 4.5 V and 125 C) and 1.78 aF/rtHz of noise against 2
+(met everywhere, 1.94 at the worst crossing).
+
+The drawn array passes `signoff run signoff/cap_array.toml`: DRC clean in KLayout and Magic, LVS
+matched, array_trim_dnl at most 0.05 LSB over 20 mismatch samples on the extraction, and
+11619 um2 of area. The planted faults are caught: the Miller capacitor cut to a tenth fails
+pm_reset, a hold decoded as in the first cut fails the memory row, and a missing via on one
+offset unit fails LVS and array_trim_dnl.
 
 ## Use
 
-Tools: ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and
-matplotlib, and `signoff`, the project's sign-off command, which the project needs and does not
-contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+Tools: ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which the
+project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list, signoff/pending, which says why each item is open.
 
 Trim the macro at the typical corner and print its figures:
 
     python3 -m pip install -r requirements.txt && make trim
 
-Run the tests (pytest, then `signoff run` on every configuration in signoff/, then the pending list):
+Run the tests (pytest, the pending list, the drawn array, then `signoff run` on every
+configuration in signoff/):
 
     python3 -m pip install -r requirements.txt && make test
+
+`make layout` writes build/layout/cap_array.gds from layout/cap_array.tcl, `make plots` renders
+the datasheet's curves from the last sign-off run, and `make -j 8 crossings` runs every block's
+bench and the transfer bench at the ten crossings (about 8 minutes on 8 cores, outside CI) and
+writes doc/crossings.rst.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
 cores a whole run took 308 s and 346 s in two runs, of which `signoff run` spent about 280 s on the
@@ -96,7 +123,9 @@ time.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level |
 | benches/ | ngspice decks, one per measurement, and the shared bench environment |
-| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling |
+| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, crossings page |
 | tests/ | unit tests of that code; tests/faults holds the planted faults |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | datasheet, design review, design notes |
+| layout/ | the Magic script of the drawn array and its plot |
+| signoff/ | the configurations, the copied limits and the pending list |
+| crossings/ | the configuration with the passives opposite the transistors, outside CI |
+| doc/ | datasheet, design review, design notes, crossings |
