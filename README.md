@@ -81,7 +81,9 @@ analysis.
 Every row above is met at every corner and every crossing except the model row, whose bench
 does not exist yet. The binding rows of the specification keep at least 20 % of their window.
 The project's own rows for the transfer window, the reset switch and the plate switches keep
-less at the crossings, but hold. The stretch rows give 4.05 mV of residual offset against 5 mV
+less at the crossings, but hold. The crossings that missed before the mends (t_settle, the reset
+switch and the vp plate switches) stay in every sign-off run as project rows judged at 4.5 and
+5.5 V and at -40 and 125 C at each corner, together with t_drain. The stretch rows give 4.05 mV of residual offset against 5 mV
 (met at the corners, 5.58 mV at ff with 4.5 V and 125 C) and 1.78 aF/rtHz of noise against 2
 (met everywhere, 1.94 at the worst crossing).
 
