@@ -230,6 +230,15 @@ Noise referred by the target gain
    Before the drain timer the function bench read 522 mV/pF at tt, because Ch carried part of the
    previous sample into the next period.
 
+Array switches renamed by the extraction
+   With cap_array extracted, the noise deck stopped with "no such device" at every corner,
+   because it read the gds of the array's switches by their schematic instance names, which the
+   extraction renumbers. Leaving those switches out made their negative channel terms exceed the
+   1 % stray bound at some frequencies. Each array switch is now named by the nets it joins and
+   its gate, the estimate finds the one nfet of cap_array that matches in the run's netlist, and
+   the deck reads gds from a replica at the same bias with drain and source shorted. The array's
+   switches make about 0.03 % of the folded noise.
+
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
    The session sets noaskquit and closes its input after quit.
