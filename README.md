@@ -115,9 +115,9 @@ bench and the transfer bench at the ten crossings (about 8 minutes on 8 cores, o
 writes doc/crossings.rst.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
-cores a whole run took 308 s and 346 s in two runs, of which `signoff run` spent about 280 s on the
-benches and 20 s on the planted faults; the transfer bench, at about 4 minutes a trim, sets that
-time.
+cores a whole run took 606 s: about 75 s for the drawn array's configuration (DRC, LVS, extraction,
+20 mismatch samples and its two faults) and about 530 s for the macro's, of which the benches took
+502 s and the planted faults 31 s. The transfer bench, at about 4 minutes a trim, sets that time.
 
 ## Layout of the project
 
