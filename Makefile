@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: test
 
 # trim the macro at the typical corner and print its figures
-trim:
+trim: layout
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 
 pytest:
