@@ -40,7 +40,8 @@ cpad_top top 0 2p
 cpad_bot bot 0 2p
 cpad_mass mass 0 2p
 
-* adc sampling capacitor and its switches
+* adc sampling capacitor and its switches, whose gates move in adc_edge
+.param adc_edge=5n
 xadc_c0 adc 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xadc_c1 adc 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xadc_track_n out adc_track adc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

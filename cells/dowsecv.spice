@@ -1,3 +1,7 @@
+* estimated wire loads between the blocks, placed by the model's block benches too; the drawn
+* cap_array carries its own, so the nets that enter it keep only their share outside it
+.param wire_mass=60f wire_ota_out=200f wire_trim=90f wire_top=100f wire_bot=100f wire_out=100f wire_rst=55f wire_rst_b=55f wire_clamp=40f wire_clamp_b=40f wire_hold=40f wire_hold_b=40f wire_pr=60f wire_pr_b=60f wire_pt=60f wire_pt_b=60f wire_ibias=50f
+
 .subckt dowsecv vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
 + gain4 gain3 gain2 gain1 gain0
 xcore vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
@@ -16,24 +20,23 @@ xarray vdd vss mass ota_out trim rst rst_b gain4 gain3 gain2 gain1 gain0 offset4
 + cap_array
 xsample vdd vss vcom ota_out out clamp clamp_b hold hold_b cds_sample_hold
 
-* estimated wire loads between the blocks; the drawn cap_array carries its own, so the nets
-* that enter it keep only their share outside it
-cw_mass mass vss 60f
-cw_ota_out ota_out vss 200f
-cw_trim trim vss 90f
-cw_top top vss 100f
-cw_bot bot vss 100f
-cw_out out vss 100f
-cw_rst rst vss 55f
-cw_rst_b rst_b vss 55f
-cw_clamp clamp vss 40f
-cw_clamp_b clamp_b vss 40f
-cw_hold hold vss 40f
-cw_hold_b hold_b vss 40f
-cw_pr pr vss 60f
-cw_pr_b pr_b vss 60f
-cw_pt pt vss 60f
-cw_pt_b pt_b vss 60f
-cw_ibias ibias vss 50f
+* wire loads
+cw_mass mass vss {wire_mass}
+cw_ota_out ota_out vss {wire_ota_out}
+cw_trim trim vss {wire_trim}
+cw_top top vss {wire_top}
+cw_bot bot vss {wire_bot}
+cw_out out vss {wire_out}
+cw_rst rst vss {wire_rst}
+cw_rst_b rst_b vss {wire_rst_b}
+cw_clamp clamp vss {wire_clamp}
+cw_clamp_b clamp_b vss {wire_clamp_b}
+cw_hold hold vss {wire_hold}
+cw_hold_b hold_b vss {wire_hold_b}
+cw_pr pr vss {wire_pr}
+cw_pr_b pr_b vss {wire_pr_b}
+cw_pt pt vss {wire_pt}
+cw_pt_b pt_b vss {wire_pt_b}
+cw_ibias ibias vss {wire_ibias}
 
 .ends dowsecv_core
