@@ -53,10 +53,13 @@ class Session:
         """Send commands, return what ngspice printed up to the marker; stop on any error line."""
         self.count += 1
         marker = f"@@batch{self.count}"
-        for command in commands:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.write(f"echo {marker}\n")
-        self.process.stdin.flush()
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice ended before {marker}{self.ended()}") from None
         lines = []
         for line in self.process.stdout:
             if self.log:
@@ -65,11 +68,19 @@ class Session:
                 break
             lines.append(line)
         else:
-            raise SimulationError(f"ngspice ended before {marker}: " + "".join(lines[-5:]).strip())
+            raise SimulationError(f"ngspice ended before {marker}{self.ended()}: " + "".join(lines[-5:]).strip())
         for line in lines:
             if ERROR.search(line):
                 raise SimulationError(line.strip())
         return lines
+
+    def ended(self):
+        """Exit status of a process that has closed its output, for the error message."""
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        return f" (exit status {self.process.wait()})"
 
     def values(self, commands, names):
         return read_values(self.run(commands), [name.lower() for name in names])
@@ -83,6 +94,11 @@ class Session:
                 pass
             self.process.stdout.read()
             self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except BrokenPipeError:
+                pass
 
     def __enter__(self):
         return self

@@ -28,9 +28,9 @@ def test_truncated_output_fails(tmp_path):
                 print("held = 2.5", flush=True)
                 sys.exit(0)
     """)
-    session = Session("deck.sp", command=command)
-    with pytest.raises(SimulationError, match="ended before"):
-        session.run(["tran 200n 64u"])
+    with Session("deck.sp", command=command) as session:
+        with pytest.raises(SimulationError, match="ended before"):
+            session.run(["tran 200n 64u"])
 
 
 def test_error_line_fails(tmp_path):
@@ -41,9 +41,9 @@ def test_error_line_fails(tmp_path):
                     print("Error: no such vector v(adc)", flush=True)
                 print(line.split()[1], flush=True)
     """)
-    session = Session("deck.sp", command=command)
-    with pytest.raises(SimulationError, match="no such vector"):
-        session.run(["meas tran held find v(adc) at=1u"])
+    with Session("deck.sp", command=command) as session:
+        with pytest.raises(SimulationError, match="no such vector"):
+            session.run(["meas tran held find v(adc) at=1u"])
 
 
 def test_read_values():
