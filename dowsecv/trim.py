@@ -9,6 +9,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 
 from .ladder import fit_ladder, step_memory
@@ -16,6 +17,8 @@ from .ngspice import Session, SimulationError, parse_value
 
 MAGNITUDE_BITS = 5
 GAIN_BITS = 5
+MAGNITUDE_LIMIT = 2 ** MAGNITUDE_BITS - 1
+GAIN_LIMIT = 2 ** GAIN_BITS - 1
 MID_GAIN = 16
 TARGET = 0.5e12            # V/F, 500 mV/pF
 STEP = 1e-12               # two-point step, F
@@ -23,9 +26,18 @@ BASE_STEPS = 3.681e-12 / 34.1e-15   # C_base in gain steps
 LADDER = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12)
 DWELL = 5                  # periods a ladder rung
 WINDOW = (-0.5, 2 ** GAIN_BITS - 0.5)   # computed gain code that rounds into 0..31
+PROGRESS = "progress.txt"
 
 
 class TrimRangeError(SimulationError):
+    pass
+
+
+class OffsetRangeError(TrimRangeError):
+    pass
+
+
+class CodeRangeError(SimulationError):
     pass
 
 
@@ -46,6 +58,39 @@ class TrimResult:
     points: dict = field(default_factory=dict)
 
 
+def check_codes(offset, gain):
+    """Refuse a code the array does not have, before anything is simulated."""
+    if offset != int(offset) or abs(offset) > MAGNITUDE_LIMIT:
+        raise CodeRangeError(f"offset code {offset} is outside -{MAGNITUDE_LIMIT} to {MAGNITUDE_LIMIT}")
+    if gain != int(gain) or not 0 <= gain <= GAIN_LIMIT:
+        raise CodeRangeError(f"gain code {gain} is outside 0 to {GAIN_LIMIT}")
+
+
+class Progress:
+    """Lines for a person following the trim, flushed one by one into the run's folder.
+
+    They never hold an equals sign, so that no tool can take one for a `name = value` figure.
+    """
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.start = time.monotonic()
+        self.count = 0
+
+    def say(self, text):
+        self.stream.write(f"{time.monotonic() - self.start:7.1f} s  {text.replace('=', ' ')}\n")
+        self.stream.flush()
+
+    def point(self, point, value):
+        self.count += 1
+        self.say(f"point {self.count:2d}  offset {point.offset:+3d}  gain {point.gain:2d}  "
+                 f"deflection {point.deflection * 1e12:+.1f} pF  output {value * 1e3:+9.3f} mV")
+
+    def rung(self, deflection, first, last):
+        self.say(f"rung  deflection {deflection * 1e12:+.1f} pF  first {first * 1e3:+9.3f} mV  "
+                 f"last {last * 1e3:+9.3f} mV")
+
+
 class Measurements:
     """Results matched to their inputs by value; measure_many returns a mapping, in any order."""
 
@@ -54,6 +99,8 @@ class Measurements:
         self.known = {}
 
     def get(self, *points):
+        for point in points:
+            check_codes(point.offset, point.gain)
         wanted = [point for point in points if point not in self.known]
         if wanted:
             results = self.measure_many(wanted)
@@ -74,7 +121,14 @@ def trim_offset(measurements, gain=MID_GAIN):
         (value,) = measurements.get(Point(sign * trial, gain, 0.0))
         if (value > 0) == (before > 0):
             magnitude = trial
-    candidates = [magnitude, min(magnitude + 1, 2 ** MAGNITUDE_BITS - 1)]
+
+    # full magnitude is kept only when code 31 leaves the output on the side of code 0
+    if magnitude == MAGNITUDE_LIMIT:
+        (value,) = measurements.get(Point(sign * magnitude, gain, 0.0))
+        raise OffsetRangeError(f"imbalance beyond the offset trim: the best code {sign * magnitude:+d} leaves "
+                               f"{value * 1e3:+.2f} mV at the output, against {before * 1e3:+.2f} mV at code 0")
+
+    candidates = [magnitude, min(magnitude + 1, MAGNITUDE_LIMIT)]
     values = measurements.get(*(Point(sign * code, gain, 0.0) for code in candidates))
     best = min(zip(values, candidates), key=lambda pair: (abs(pair[0]), pair[1]))[1]
     return sign * best, before
@@ -123,6 +177,7 @@ def ladder(measure_rungs, offset, gain):
     measure_rungs(offset, gain) returns {input: (first, last)} for the rungs of LADDER, applied in
     that order in one transient.
     """
+    check_codes(offset, gain)
     rungs = measure_rungs(offset, gain)
     missing = [x for x in LADDER if x not in rungs]
     if missing:
@@ -176,20 +231,26 @@ def read_rungs(lines, settle):
 class Bench:
     """The transfer deck in one ngspice process; every point is a fresh transient."""
 
-    def __init__(self, deck, periods, period, vcom, settle=2e-3, log=None):
-        self.session = Session(deck, log=log)
+    def __init__(self, deck, periods, period, vcom, settle=2e-3, log=None, progress=None,
+                 command=("ngspice", "-p")):
+        self.session = Session(deck, command=command, log=log)
         self.periods = periods
         self.period = period
         self.vcom = vcom
         self.settle = settle
+        self.progress = progress
         self.session.run(["save v(adc)"])
 
     def condition(self, vdd, temp):
         self.session.run([f"alterparam vdd={vdd}", "reset", f"option temp={temp}"])
         self.temp = temp
+        if self.progress:
+            self.progress.say(f"{vdd:.2f} V and {temp:g} C")
 
     def measure_many(self, points):
-        lines = []
+        for point in points:
+            check_codes(point.offset, point.gain)
+        results = {}
         period, count = self.period, self.periods
         for point in points:
             commands = [f"alterparam gain_code={point.gain}", f"alterparam offset_code={point.offset}",
@@ -201,12 +262,18 @@ class Bench:
                         f"echo @@point offset={point.offset} gain={point.gain} "
                         f"deflection={point.deflection * 1e12:.6g} held=$&held prior=$&prior",
                         "destroy all"]
-            lines += self.session.run(commands)
-        raw = read_points(lines, self.settle)
-        return {point: value - self.vcom for point, value in raw.items()}
+            for found, value in read_points(self.session.run(commands), self.settle).items():
+                results[found] = value - self.vcom
+                if self.progress:
+                    self.progress.point(found, results[found])
+        return results
 
     def measure_rungs(self, offset, gain):
         """The whole ladder in one transient; each step falls 2 us into a reset half."""
+        check_codes(offset, gain)
+        if self.progress:
+            self.progress.say(f"ladder of {len(LADDER)} rungs at offset {offset:+d} and gain {gain}, "
+                              f"{DWELL * len(LADDER)} periods in one transient")
         period = self.period
         commands = [f"alterparam gain_code={gain}", f"alterparam offset_code={offset}",
                     "alterparam deflection_pf=0", "alterparam ladder=1", "reset", f"option temp={self.temp}",
@@ -219,7 +286,11 @@ class Bench:
                             f"last=$&last{rung} prior=$&prior{rung}")
         commands += ["destroy all", "alterparam ladder=0", "reset"]
         rungs = read_rungs(self.session.run(commands), self.settle)
-        return {x: (first - self.vcom, last - self.vcom) for x, (first, last) in rungs.items()}
+        rungs = {x: (first - self.vcom, last - self.vcom) for x, (first, last) in rungs.items()}
+        if self.progress:
+            for deflection in sorted(rungs):
+                self.progress.rung(deflection, *rungs[deflection])
+        return rungs
 
     def close(self):
         self.session.close()
@@ -275,8 +346,21 @@ def main(argv=None):
     deck = os.path.join(folder, "transfer.sp")
     write_deck(deck, os.path.abspath(args.header), os.path.abspath(args.netlist), root, args.imbalance)
 
+    with open(os.path.join(folder, PROGRESS), "w") as stream:
+        progress = Progress(stream)
+        try:
+            run(args, deck, folder, progress)
+        except SimulationError as error:
+            progress.say(f"stopped, {error}")
+            print(f"dowsecv.trim: {error}", file=sys.stderr)
+            return 1
+        progress.say("done")
+    return 0
+
+
+def run(args, deck, folder, progress):
     with open(os.path.join(folder, "transfer.log"), "w") as log:
-        bench = Bench(deck, args.periods, 1 / args.fclk, args.vcom, log=log)
+        bench = Bench(deck, args.periods, 1 / args.fclk, args.vcom, log=log, progress=progress)
         try:
             bench.condition(5.0, 27)
             result = trim(bench.measure_many)
@@ -286,7 +370,7 @@ def main(argv=None):
             print(f"gain_code_fraction = {result.gain_fraction:.3f}")
             print(f"trim_sensitivity_mv_per_pf = {result.sensitivity * 1e-9:.3f}")
             if args.trim_only:
-                return 0
+                return
             bench.condition(args.vdd, args.temp)
             fit, memory = ladder(bench.measure_rungs, result.offset_code, result.gain_code)
         finally:
@@ -295,7 +379,6 @@ def main(argv=None):
     print(f"offset_mv = {fit.offset * 1e3:.3f}")
     print(f"nonlinearity_pct = {fit.nonlinearity * 100:.4f}")
     print(f"memory_pct = {memory * 100:.4f}")
-    return 0
 
 
 if __name__ == "__main__":

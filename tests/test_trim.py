@@ -173,3 +173,54 @@ def test_garbled_point_fails(line):
 def test_unsettled_point_fails():
     with pytest.raises(SimulationError):
         read_points(["@@point offset=0 gain=16 deflection=0 held=2.6 prior=2.59\n"], settle=1e-3)
+
+
+def counting(measure_many):
+    calls = []
+
+    def measure(points):
+        calls.append(list(points))
+        return measure_many(points)
+    return measure, calls
+
+
+@pytest.mark.parametrize("point", [Point(32, 16, 0.0), Point(-32, 16, 0.0), Point(0, -1, 0.0),
+                                   Point(0, 32, 0.0), Point(2.5, 16, 0.0)])
+def test_code_outside_range_is_refused_before_measuring(point):
+    measure, calls = counting(synthetic())
+    with pytest.raises(trim.CodeRangeError):
+        trim.Measurements(measure).get(Point(0, 16, 0.0), point)
+    assert calls == []
+
+
+def test_codes_at_range_ends_are_measured():
+    measure, calls = counting(synthetic())
+    trim.Measurements(measure).get(Point(31, 0, 0.0), Point(-31, 31, 0.0))
+    assert len(calls) == 1
+
+
+def test_ladder_refuses_code_outside_range():
+    measure, calls = counting(synthetic())
+    with pytest.raises(trim.CodeRangeError):
+        trim.ladder(rungs_of(measure), -15, 32)
+    assert calls == []
+
+
+def residual_mv(imbalance, code):
+    """Output of synthetic() at gain 16 and the given offset code, mV."""
+    return 1e3 * trim.TARGET * (imbalance + code * UNIT) * (trim.BASE_STEPS + 20) / (trim.BASE_STEPS + 16)
+
+
+@pytest.mark.parametrize("imbalance, code", [(700e-15, -31), (625e-15, -31), (-700e-15, 31)])
+def test_imbalance_beyond_offset_range_stops(imbalance, code):
+    with pytest.raises(trim.OffsetRangeError) as error:
+        trim.trim(synthetic(imbalance=imbalance))
+    message = str(error.value)
+    assert f"best code {code:+d} " in message
+    assert f"{residual_mv(imbalance, code):+.2f} mV" in message
+    assert f"{residual_mv(imbalance, 0):+.2f} mV at code 0" in message
+
+
+@pytest.mark.parametrize("imbalance, code", [(615e-15, -31), (-615e-15, 31), (605e-15, -30)])
+def test_imbalance_at_offset_range_end_is_trimmed(imbalance, code):
+    assert trim.trim(synthetic(imbalance=imbalance)).offset_code == code
