@@ -7,9 +7,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: test
 
-# trim the macro at the typical corner and print its figures
+TRIM_PROGRESS := build/trim/spec/transfer/tt/progress.txt
+
+# trim the macro at the typical corner and print its figures. signoff shows a bench's output
+# only when the bench ends, so the trim's progress file is followed meanwhile.
 trim: layout
-	signoff sim $(CONFIG) transfer --corner tt --samples 0
+	rm -rf build/trim build/trim.log
+	signoff sim -j 2 --out build/trim $(CONFIG) transfer --corner tt --samples 0 > build/trim.log 2>&1 & \
+	signoff=$$!; \
+	tail --pid=$$signoff -n +1 -F $(TRIM_PROGRESS) 2>/dev/null; \
+	wait $$signoff; status=$$?; \
+	cat build/trim.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
