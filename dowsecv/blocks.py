@@ -1,0 +1,174 @@
+"""Block simulations that give the real-number model its parameters, each block with its real loads."""
+
+import math
+import os
+import re
+
+from .ngspice import SimulationError, read_values
+
+CODES = 32
+PROBE_FREQUENCY = 1e3
+OMEGA = 2 * math.pi * PROBE_FREQUENCY
+PHASE_PERIODS = 3
+
+
+def write_deck(path, title, header, netlist, root, fragment, environment=True, clock=False):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {root}/cells/dowsecv.spice"]
+    if environment:
+        lines.append(f".include {root}/benches/environment.spi")
+    if clock:
+        lines.append(f".include {root}/benches/clock.spi")
+    lines += [f".include {root}/benches/model/{fragment}", ".end", ""]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines))
+
+
+def bits(name, code, vdd, width=5):
+    return [f"alter v{name}{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(width)]
+
+
+def capacitance(session, name, expression, sign=1.0):
+    """One ac point at PROBE_FREQUENCY; expression is a complex current or admittance."""
+    values = session.values(["ac lin 1 1k 1k",
+                             f"let value = {sign}*imag({expression})/(2*pi*{PROBE_FREQUENCY:g})",
+                             f"echo {name} = $&value", "destroy all"], [name])
+    value = values[name]
+    if value <= 0:
+        raise SimulationError(f"{name} came out {value:.4g} F, not a capacitance")
+    return value
+
+
+def array(session, vdd):
+    """C_f per gain code and C_ofs per offset magnitude, both read as current into the summing node."""
+    found = {}
+    session.run(bits("offset", 0, vdd) + ["alter vdrive ac=1", "alter vtrim ac=0", "alter vsum ac=0"])
+    for code in range(CODES):
+        session.run(bits("gain", code, vdd))
+        found[f"c_f{code}"] = capacitance(session, f"c_f{code}", "vsum#branch")
+    session.run(bits("gain", 0, vdd) + ["alter vdrive ac=0", "alter vtrim ac=1"])
+    for code in range(CODES):
+        session.run(bits("offset", code, vdd))
+        if code == 0:
+            value = session.values(["ac lin 1 1k 1k", f"let value = imag(vsum#branch)/(2*pi*{PROBE_FREQUENCY:g})",
+                                    "echo c_ofs0 = $&value", "destroy all"], ["c_ofs0"])["c_ofs0"]
+            found["c_ofs0"] = value
+        else:
+            found[f"c_ofs{code}"] = capacitance(session, f"c_ofs{code}", "vsum#branch")
+    session.run(bits("offset", 0, vdd) + ["alter vtrim ac=0", "alter vsum ac=1"])
+    found["c_array_total"] = capacitance(session, "c_array_total", "vsum#branch", sign=-1.0)
+    return found
+
+
+def sample_hold(session):
+    """Cc, Cpx, Ch and the adc capacitor from static switch states; r_clamp from two operating points.
+
+    Cpx is what the clamp node carries besides Cc with the hold closed, the hold switch's channel
+    included, so that Cc / (Cc + Cpx + Ch + Cadc) is the island's transfer in the transfer half.
+    """
+    def state(clamp, hold, track, drive=0, probe_clamp=0, probe_out=0, probe_dc=0):
+        session.run([f"alterparam clamp_on={clamp}", f"alterparam hold_on={hold}", f"alterparam track_on={track}",
+                     f"alterparam ac_drive={drive}", f"alterparam probe_clamp={probe_clamp}",
+                     f"alterparam probe_out={probe_out}", f"alterparam probe_dc={probe_dc}", "reset"])
+
+    def ratio(name, node):
+        return session.values(["ac lin 1 1k 1k", f"let value = real(v({node})/v(drive))",
+                               f"echo {name} = $&value", "destroy all"], [name])[name]
+
+    def level(name, node):
+        return session.values(["op", f"let value = v({node})", f"echo {name} = $&value", "destroy all"],
+                              [name])[name]
+
+    found = {}
+    state(0, 0, 1, probe_clamp=1)
+    clamp_node = capacitance(session, "c_clamp_node", "1/v(xsample.clamp_node)")
+    state(0, 0, 1, drive=1)
+    found["c_c"] = ratio("coupling", "xsample.clamp_node") * clamp_node
+
+    state(0, 0, 0, probe_out=1)
+    found["c_h"] = capacitance(session, "c_hold_node", "1/v(out)")
+    state(0, 0, 1, probe_out=1)
+    found["c_adc"] = capacitance(session, "c_hold_node_tracking", "1/v(out)") - found["c_h"]
+
+    state(0, 1, 1, probe_clamp=1)
+    island = capacitance(session, "c_island", "1/v(xsample.clamp_node)")
+    found["c_px"] = island - found["c_c"] - found["c_h"] - found["c_adc"]
+    state(0, 1, 1, drive=1)
+    found["k_sample_hold"] = ratio("k_sample_hold", "out")
+
+    state(1, 0, 0)
+    resting = level("resting", "xsample.clamp_node")
+    state(1, 0, 0, probe_dc="1u")
+    found["r_clamp"] = (level("pushed", "xsample.clamp_node") - resting) / 1e-6
+    for name in ("c_adc", "c_px", "r_clamp"):
+        if found[name] <= 0:
+            raise SimulationError(f"{name} came out {found[name]:.4g}")
+    return found
+
+
+def ota(session):
+    """Open-loop gain at 0.1 Hz, unity-gain frequency and input capacitance."""
+    lines = session.run(["ac dec 20 0.1 1g",
+                         "let gain = abs(v(drive)/v(inn))",
+                         "let a0 = gain[0]",
+                         "echo a0 = $&a0",
+                         "meas ac gbw when gain=1",
+                         "echo gbw = $&gbw",
+                         "destroy all",
+                         "ac lin 1 1k 1k",
+                         f"let value = -imag(vinput#branch)/(2*pi*{PROBE_FREQUENCY:g})",
+                         "echo c_ota_in = $&value",
+                         "destroy all"])
+    found = read_values(lines, ["a0", "gbw", "c_ota_in"])
+    for name, value in found.items():
+        if value <= 0:
+            raise SimulationError(f"{name} came out {value:.4g}")
+    return found
+
+
+PHASE_EDGES = (
+    # name, clk edge, node, its edge
+    ("t_reset_open", "fall", "xdut.xcore.rst", "fall"),
+    ("t_settle", "fall", "xdut.xcore.clamp", "fall"),
+    ("t_swap", "fall", "xdut.xcore.pt", "rise"),
+    ("t_hold_open", "rise", "xdut.xcore.hold", "fall"),
+    ("t_return", "rise", "xdut.xcore.pr_b", "fall"),
+    ("t_reset_close", "rise", "xdut.xcore.rst", "rise"),
+    ("t_drain", "rise", "xdut.xcore.hold", "rise"),
+)
+
+
+def phases(session, vdd, period):
+    """Delays from the clk pin's edges to the phases, in the last simulated period."""
+    nodes = sorted({node for _, _, node, _ in PHASE_EDGES})
+    commands = ["save v(clk) " + " ".join(f"v({node})" for node in nodes),
+                f"tran 20n {PHASE_PERIODS * period:.6g}"]
+    start = (PHASE_PERIODS - 1) * period - 50e-9
+    for name, clk_edge, node, edge in PHASE_EDGES:
+        # the falling clk edge comes half a period after the rising one
+        commands.append(f"meas tran {name} trig v(clk) val={vdd / 2:g} {clk_edge}=1 td={start:.6g} "
+                        f"targ v({node}) val={vdd / 2:g} {edge}=1 td={start:.6g}")
+        commands.append(f"echo {name} = $&{name}")
+    commands.append("destroy all")
+    found = read_values(session.run(commands), [name for name, *_ in PHASE_EDGES])
+    for name, value in found.items():
+        if not 0 < value < period / 2:
+            raise SimulationError(f"{name} came out {value:.4g} s, outside the clock's half period")
+    return found
+
+
+
+def adc_release(session, swing=0.5):
+    """Gain from out before the adc's release to the value it keeps, from two levels of the island."""
+    found = {}
+    for sign in (1, -1):
+        names = [f"before{sign + 1}", f"after{sign + 1}"]
+        lines = session.run([f"alterparam level={sign * swing}", "reset", "save v(out) v(adc)", "tran 2n 2.2u",
+                             f"meas tran {names[0]} find v(out) at=1.99u", f"echo {names[0]} = $&{names[0]}",
+                             f"meas tran {names[1]} find v(adc) at=2.15u", f"echo {names[1]} = $&{names[1]}",
+                             "destroy all"])
+        values = read_values(lines, names)
+        found[sign] = (values[names[0]], values[names[1]])
+    moved = found[1][0] - found[-1][0]
+    if moved < swing / 2:
+        raise SimulationError(f"the island moved {moved:.4g} V for a {2 * swing:g} V swing of the ota side")
+    return {"adc_capture_gain": (found[1][1] - found[-1][1]) / moved}

@@ -1,0 +1,182 @@
+"""Model bench: block simulations give the real-number model its parameters, and the model's
+sensitivity is compared with a transistor transient of the whole macro at gain codes 0 and 31."""
+
+import argparse
+import os
+import re
+import sys
+
+from . import blocks, icarus
+from .ngspice import Session, SimulationError, read_values
+
+COMPARED_CODES = (0, 31)
+MID_GAIN = 16
+STEP = 1e-12                  # deflection of C_T - C_B either side of rest, F
+DWELL = 4                     # periods a level
+STEP_DELAY = 2e-6             # into the reset half, like the function bench
+STEP_EDGE = 100e-9
+
+
+def sensor(environment):
+    """c0, imbalance and the summing node's pad from the bench's environment, which the model shares."""
+    text = open(environment).read()
+    found = {}
+    for name in ("c0", "imbalance"):
+        match = re.search(rf"^\.param\b.*\b{name}=(\S+)", text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"{environment} gives no {name}")
+        found[name] = spice_number(match.group(1))
+    match = re.search(r"^cpad_mass\s+mass\s+0\s+(\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{environment} gives no pad capacitor on mass")
+    found["c_pad_mass"] = spice_number(match.group(1))
+    return found
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise SimulationError(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deflection_steps(period):
+    """(time, C_T - C_B change about rest) of the compared transient: -1 pF, then +1 pF."""
+    return [(0.0, -STEP), (DWELL * period + STEP_DELAY, STEP)]
+
+
+def sample_periods():
+    """Periods whose held sample ends each level."""
+    return DWELL, 2 * DWELL
+
+
+def deflection_pwl(period):
+    words = []
+    level = None
+    for time, value in deflection_steps(period):
+        if level is None:
+            words.append(f"0 {value * 1e12:g}")
+        else:
+            words.append(f"{time:.6g} {level * 1e12:g} {time + STEP_EDGE:.6g} {value * 1e12:g}")
+        level = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def sensitivity(samples):
+    """V/F from the held samples that end the two levels."""
+    low, high = (samples[period] for period in sample_periods())
+    return (high - low) / (2 * STEP)
+
+
+def transistor_sensitivities(session, period, codes):
+    found = {}
+    for code in codes:
+        names = [f"held{period_index}" for period_index in sample_periods()]
+        commands = [f"alterparam gain_code={code}", "reset",
+                    f"tran 200n {sample_periods()[-1] * period + 40e-9:.6g}"]
+        for name, period_index in zip(names, sample_periods()):
+            commands.append(f"meas tran {name} find v(adc) at={period_index * period + 20e-9:.6g}")
+            commands.append(f"echo {name} = $&{name}")
+        commands.append("destroy all")
+        values = read_values(session.run(commands), names)
+        found[code] = sensitivity({index: values[name] for index, name in zip(sample_periods(), names)})
+    return found
+
+
+def model_sensitivities(folder, parameters, sensor_values, period, low_time, codes, offset=0):
+    found = {}
+    for code in codes:
+        stimulus = os.path.join(folder, f"stimulus_{code}.txt")
+        icarus.write_stimulus(stimulus, gain=code, offset=offset, period=period, low_time=low_time,
+                              periods=sample_periods()[-1], c0=sensor_values["c0"],
+                              imbalance=sensor_values["imbalance"], steps=deflection_steps(period))
+        samples = icarus.run(parameters, stimulus, folder=folder)
+        found[code] = sensitivity({n: value for n, _, value in samples})
+    return found
+
+
+def block_parameters(folder, header, netlist, root, vdd, period):
+    """Every figure the model takes from the blocks, simulated at the run's corner."""
+    found = {}
+    runs = (("array", "cap_array with its wiring", "array.spi", False, False, lambda s: blocks.array(s, vdd)),
+            ("sample_hold", "cds_sample_hold with its wiring and the adc", "sample_hold.spi", True, False,
+             blocks.sample_hold),
+            ("ota", "ota open loop with its load", "ota.spi", True, False, blocks.ota),
+            ("phases", "phase generator in the clocked macro", "phases.spi", True, True,
+             lambda s: blocks.phases(s, vdd, period)))
+    for name, title, fragment, environment, clock, measure in runs:
+        deck = os.path.join(folder, f"{name}.sp")
+        blocks.write_deck(deck, f"dowsecv model parameters: {title}", header, netlist, root, fragment,
+                          environment=environment, clock=clock)
+        with open(os.path.join(folder, f"{name}.log"), "w") as log, Session(deck, log=log) as session:
+            found.update(measure(session))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="parameterise the real-number model from block simulations "
+                                                 "and compare it with the transistors")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--parameters-only", action="store_true",
+                        help="write the model's parameters and stop, for the records")
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        parser.error("give --header and --netlist (or run under signoff)")
+    corner = {}
+    for name in ("VDD", "VP", "VN", "VCOM", "FCLK"):
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if value is None:
+            parser.error(f"SIGNOFF_{name} is not set")
+        corner[name.lower()] = float(value)
+    root = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
+    folder = os.path.abspath(args.folder)
+    header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
+    period = 1 / corner["fclk"]
+    low_time = period / 2
+
+    sensor_values = sensor(os.path.join(root, "benches", "environment.spi"))
+    figures = block_parameters(folder, header, netlist, root, corner["vdd"], period)
+    parameters = {name: corner[name] for name in ("vp", "vn", "vcom")}
+    parameters["c_pad_mass"] = sensor_values["c_pad_mass"]
+    parameters.update({name: value for name, value in figures.items() if name in icarus.PARAMETERS})
+    path = os.path.join(folder, "parameters.txt")
+    icarus.write_parameters(path, parameters)
+    print(f"k_sample_hold = {figures['k_sample_hold']:.5f}")
+    print(f"gbw_mhz = {figures['gbw'] * 1e-6:.4g}")
+    print(f"a0_db = {20 * __import__('math').log10(figures['a0']):.2f}")
+    if args.parameters_only:
+        return 0
+
+    model = model_sensitivities(folder, path, sensor_values, period, low_time, COMPARED_CODES + (MID_GAIN,))
+    deck = os.path.join(folder, "macro.sp")
+    with open(deck, "w") as text:
+        text.write("\n".join([
+            "dowsecv model bench: the macro at the compared gain codes",
+            f".include {header}", f".include {netlist}", f".include {root}/cells/dowsecv.spice",
+            f".include {root}/benches/environment.spi", f".include {root}/benches/clock.spi",
+            f"vdeflection deflection 0 {deflection_pwl(period)}",
+            f".include {root}/benches/model/macro.spi", ".end", ""]))
+    with open(os.path.join(folder, "macro.log"), "w") as log, Session(deck, log=log) as session:
+        transistors = transistor_sensitivities(session, period, COMPARED_CODES)
+
+    errors = {code: (model[code] / transistors[code] - 1) * 100 for code in COMPARED_CODES}
+    for code in COMPARED_CODES:
+        print(f"transistor_code{code}_mv_per_pf = {transistors[code] * 1e-9:.3f}")
+        print(f"model_code{code}_mv_per_pf = {model[code] * 1e-9:.3f}")
+        print(f"error_code{code}_pct = {errors[code]:.3f}")
+    print(f"sensitivity_code16_mv_per_pf = {model[MID_GAIN] * 1e-9:.3f}")
+    print(f"sensitivity_error_pct = {max(abs(error) for error in errors.values()):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
