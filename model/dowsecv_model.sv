@@ -1,0 +1,141 @@
+`timescale 1s/1fs
+
+module dowsecv_model #(
+  parameter string PLUSARG = "parameters"
+) (
+  input logic clk,
+  input logic [5:0] offset,
+  input logic [4:0] gain,
+  input real c_top, c_bot,
+  output real out,
+  output wire reset, clamp, hold, transfer
+);
+
+  import dowsecv_parameters::*;
+
+  real setting [COUNT];
+  real vp, vn, vcom, c_array_total, c_pad_mass, a0, gbw, c_ota_in;
+  real c_c, c_px, c_h, c_adc, r_clamp;
+  real t_reset_open, t_settle, t_swap, t_hold_open, t_return, t_reset_close, t_drain;
+  real c_f_code [0:31];
+  real c_ofs_code [0:31];
+
+  task automatic load();
+    string file, line, name, extra;
+    int fd, status, line_number, position;
+    bit given [COUNT];
+    real value;
+    string missing;
+
+    if (!$value$plusargs({PLUSARG, "=%s"}, file))
+      $fatal(1, "no parameter file, +%s=FILE is missing", PLUSARG);
+    fd = $fopen(file, "r");
+    if (fd == 0)
+      $fatal(1, "cannot open parameter file %s", file);
+
+    line_number = 0;
+    while ($fgets(line, fd) > 0) begin
+      line_number++;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          line = line.substr(0, i - 1);
+          break;
+        end
+      name = "";
+      status = $sscanf(line, "%s %g %s", name, value, extra);
+      if (status <= 0 || name == "")
+        continue;
+
+      position = index(name);
+      if (position < 0)
+        $fatal(1, "%s line %0d: unknown parameter %s", file, line_number, name);
+      if (given[position])
+        $fatal(1, "%s line %0d: parameter %s is repeated", file, line_number, name);
+      if (status != 2 || !finite(value))
+        $fatal(1, "%s line %0d: parameter %s needs one finite value", file, line_number, name);
+      setting[position] = value;
+      given[position] = 1'b1;
+    end
+    $fclose(fd);
+
+    missing = "";
+    for (int i = 0; i < COUNT; i++)
+      if (!given[i]) missing = {missing, " ", names[i]};
+    if (missing != "")
+      $fatal(1, "%s: missing parameters:%s", file, missing);
+
+    // only the reference levels may be negative
+    for (int i = 0; i < COUNT; i++)
+      if (setting[i] < 0 && names[i] != "vp" && names[i] != "vn" && names[i] != "vcom")
+        $fatal(1, "%s: parameter %s is negative", file, names[i]);
+  endtask
+
+  function automatic real value(input string name);
+    if (index(name) < 0)
+      $fatal(1, "the model reads %s, which is not in the parameter list", name);
+    return setting[index(name)];
+  endfunction
+
+  initial begin
+    load();
+
+    vp = value("vp");
+    vn = value("vn");
+    vcom = value("vcom");
+    for (int code = 0; code < 32; code++) begin
+      c_f_code[code] = value($sformatf("c_f%0d", code));
+      c_ofs_code[code] = value($sformatf("c_ofs%0d", code));
+    end
+    c_array_total = value("c_array_total");
+    c_pad_mass = value("c_pad_mass");
+    a0 = value("a0");
+    gbw = value("gbw");
+    c_ota_in = value("c_ota_in");
+    c_c = value("c_c");
+    c_px = value("c_px");
+    c_h = value("c_h");
+    c_adc = value("c_adc");
+    r_clamp = value("r_clamp");
+    t_reset_open = value("t_reset_open");
+    t_settle = value("t_settle");
+    t_swap = value("t_swap");
+    t_hold_open = value("t_hold_open");
+    t_return = value("t_return");
+    t_reset_close = value("t_reset_close");
+    t_drain = value("t_drain");
+  end
+
+  phase_generator phases (
+    .clk, .t_reset_open, .t_settle, .t_swap, .t_hold_open, .t_return, .t_reset_close, .t_drain,
+    .reset, .clamp, .hold, .transfer
+  );
+
+  // The ota acts on the phases one delta after they are published and the sample-and-hold one
+  // delta after the ota. A testbench that sets c_top and c_bot on a published phase change is
+  // therefore seen at that instant, and every sample reads the ota of its own instant.
+  logic [3:0] sensed = 4'b1110;
+  logic [3:0] sampled = 4'b1110;
+  always @(reset, clamp, hold, transfer) sensed <= {reset, clamp, hold, transfer};
+  always @(sensed) sampled <= sensed;
+
+  real top, bot, trim;
+  excitation plates (.transfer, .sign(offset[5]), .vp, .vn, .top, .bot, .trim);
+
+  real c_f, c_ofs, c_total;
+  cap_array array (
+    .gain, .offset(offset[4:0]), .c_f_code, .c_ofs_code, .c_array_total, .c_f, .c_ofs, .c_total
+  );
+
+  real ota_out;
+  ota amplifier (
+    .reset(sensed[3]), .clamp(sensed[2]), .hold(sensed[1]), .transfer(sensed[0]),
+    .top, .bot, .trim, .c_top, .c_bot, .c_ofs, .c_f, .c_array_total(c_total), .c_pad_mass,
+    .c_ota_in, .a0, .gbw, .vcom, .out(ota_out)
+  );
+
+  cds_sample_hold sampler (
+    .clamp(sampled[2]), .hold(sampled[1]), .ota_out, .vcom, .c_c, .c_px, .c_h, .c_adc, .r_clamp,
+    .out
+  );
+
+endmodule
