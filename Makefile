@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout layout-plot signoff pending plots clean crossings
+.PHONY: all trim test pytest layout layout-plot signoff pending plots clean crossings model-test
 
 all: test
 
@@ -13,6 +13,15 @@ trim: layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the model's known answers; each tests/cases/model/NAME.parameters is read by the models of +NAME
+MODEL_CASES := $(wildcard tests/cases/model/*.parameters)
+
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -c model/sources.f -s tb_dowsecv_model -o build/model/tb_dowsecv_model.vvp \
+		model/tb_dowsecv_model.sv
+	vvp -n build/model/tb_dowsecv_model.vvp $(foreach case,$(MODEL_CASES),+$(basename $(notdir $(case)))=$(case))
 
 # the drawn array; magic reports a script error only by leaving the gds unwritten
 layout:
