@@ -1,0 +1,249 @@
+import glob
+import math
+import os
+import subprocess
+
+import pytest
+
+from dowsecv import icarus
+from dowsecv.icarus import ModelError
+from dowsecv.ngspice import SimulationError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+PERIOD = 16e-6
+LOW_TIME = 7.2e-6
+C0 = 20e-12
+PICO = 1e-12
+# %.9e of a level near 2.5 V
+PRINTED = 1e-9
+
+
+def parameters(**changes):
+    values = {"vp": 3.75, "vn": 1.25, "vcom": 2.5, "c_array_total": 5.9e-12, "c_pad_mass": 2e-12,
+              "a0": 1e15, "gbw": 1e15, "c_ota_in": 1.2e-12, "c_c": 15e-12, "c_px": 0.5e-12, "c_h": 1e-12,
+              "c_adc": 2e-12, "r_clamp": 1e-3, "t_reset_open": 15e-9, "t_settle": 1.9e-6,
+              "t_swap": 1.98e-6, "t_hold_open": 12e-9, "t_return": 70e-9, "t_reset_close": 75e-9,
+              "t_drain": 3.5e-6}
+    for code in range(32):
+        values[f"c_f{code}"] = 3.7e-12 + 35e-15 * code + 0.4e-15 * (code % 4)
+        values[f"c_ofs{code}"] = 20e-15 * code - 0.1e-15 * (code % 3)
+    values.update(changes)
+    return values
+
+
+def plates(imbalance, deflection):
+    """The bench's parallel-plate sensor with C_T - C_B = imbalance + deflection."""
+    skew = imbalance / C0
+    difference = imbalance + deflection
+    travel = (difference - C0 * skew) / (C0 + math.sqrt(C0 * C0 - difference * (C0 * skew - difference)))
+    return C0 * (1 + skew / 2) / (1 - travel), C0 * (1 - skew / 2) / (1 + travel)
+
+
+def ideal(values, gain, difference):
+    k = values["c_c"] / (values["c_c"] + values["c_px"] + values["c_h"] + values["c_adc"])
+    return (values["vp"] - values["vn"]) * difference * k / values[f"c_f{gain}"]
+
+
+def beta(values, gain, imbalance, deflection):
+    c_top, c_bot = plates(imbalance, deflection)
+    return values[f"c_f{gain}"] / (c_top + c_bot + values["c_pad_mass"] + values["c_array_total"]
+                                   + values["c_ota_in"])
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return icarus.compile_model(str(tmp_path_factory.mktemp("model") / "run.vvp"))
+
+
+def simulate(tmp_path, program, values, gain=16, offset=0, periods=6, imbalance=0.0, steps=(), sine=None):
+    icarus.write_parameters(tmp_path / "model.parameters", values)
+    icarus.write_stimulus(tmp_path / "model.stimulus", gain, offset, PERIOD, LOW_TIME, periods, C0, imbalance,
+                          steps, sine)
+    samples = icarus.run(program, tmp_path / "model.parameters", tmp_path / "model.stimulus")
+    return [value - values["vcom"] for _, _, value in samples]
+
+
+def test_testbench_passes(tmp_path):
+    testbench = icarus.compile_model(str(tmp_path / "tb.vvp"),
+                                     icarus.MODEL_SOURCES + [icarus.TESTBENCH_SOURCE], "tb_dowsecv_model")
+    cases = sorted(glob.glob(os.path.join(CASES, "*.parameters")))
+    arguments = [f"+{os.path.basename(case)[:-len('.parameters')]}={case}" for case in cases]
+    result = subprocess.run(["vvp", "-n", testbench] + arguments, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "@@pass" in result.stdout
+    assert "FAIL" not in result.stdout
+
+
+def test_ideal_output_and_its_sign(tmp_path, program):
+    values = parameters()
+    output = simulate(tmp_path, program, values, gain=31, imbalance=0.3 * PICO,
+                      steps=[(0.0, 0.7 * PICO), (3.5 * PERIOD, -1.3 * PICO)])
+    expected = ideal(values, 31, PICO)
+    assert expected == pytest.approx(0.4235, abs=1e-4)
+    assert output[:3] == pytest.approx([expected] * 3, rel=0, abs=PRINTED)
+    assert output[3:] == pytest.approx([-expected] * 3, rel=0, abs=PRINTED)
+
+
+def test_offset_sign_bit(tmp_path, program):
+    values = parameters()
+    adds = simulate(tmp_path, program, values, gain=0, offset=9)
+    subtracts = simulate(tmp_path, program, values, gain=0, offset=-9)
+    expected = ideal(values, 0, values["c_ofs9"])
+    assert adds[-1] == pytest.approx(expected, rel=0, abs=PRINTED)
+    assert subtracts[-1] == pytest.approx(-expected, rel=0, abs=PRINTED)
+
+
+def test_gain_code_selects_its_capacitor(tmp_path, program):
+    values = parameters()
+    output = simulate(tmp_path, program, values, gain=5, steps=[(0.0, PICO)])
+    assert output[-1] == pytest.approx(ideal(values, 5, PICO), rel=0, abs=PRINTED)
+    assert output[-1] != pytest.approx(ideal(values, 4, PICO), rel=0, abs=1e-4)
+
+
+def test_finite_bandwidth_settles_for_three_time_constants(tmp_path, program):
+    window = LOW_TIME - 1.98e-6 + 12e-9
+    feedback = beta(parameters(), 16, 0.0, PICO)
+    values = parameters(gbw=3 / (2 * math.pi * feedback * window))
+    output = simulate(tmp_path, program, values, steps=[(0.0, PICO)])
+    assert output[-1] == pytest.approx(ideal(values, 16, PICO) * (1 - math.exp(-3)), rel=0, abs=PRINTED)
+
+
+def test_finite_gain(tmp_path, program):
+    values = parameters(a0=500.0)
+    output = simulate(tmp_path, program, values, steps=[(0.0, PICO)])
+    loss = 1 / (1 + 1 / (500.0 * beta(values, 16, 0.0, PICO)))
+    assert loss == pytest.approx(0.9775, abs=1e-4)
+    assert output[-1] == pytest.approx(ideal(values, 16, PICO) * loss, rel=0, abs=PRINTED)
+
+
+def test_step_between_samples_reads_their_average(tmp_path, program):
+    values = parameters()
+    # period 3 falls at 40.8 us, its clamp opens at 42.7 us and its hold at 48.012 us
+    output = simulate(tmp_path, program, values, imbalance=0.3 * PICO, steps=[(45e-6, PICO)])
+    assert output[1] == pytest.approx(ideal(values, 16, 0.3 * PICO), rel=0, abs=PRINTED)
+    assert output[2] == pytest.approx(ideal(values, 16, 0.8 * PICO), rel=0, abs=PRINTED)
+    assert output[3] == pytest.approx(ideal(values, 16, 1.3 * PICO), rel=0, abs=PRINTED)
+
+
+def test_memory_share_of_the_last_sample(tmp_path, program):
+    values = parameters(r_clamp=400e3)
+    clamped = PERIOD - LOW_TIME - values["t_drain"] + values["t_settle"]
+    node = values["c_c"] + values["c_px"] + values["c_h"]
+    share = values["c_h"] / node * math.exp(-clamped / (values["r_clamp"] * node))
+    assert share == pytest.approx(0.0204, abs=1e-4)
+    output = simulate(tmp_path, program, values, steps=[(0.0, PICO), (3.3 * PERIOD, -PICO)])
+    step = ideal(values, 16, PICO)
+    assert output[0] == pytest.approx(step, rel=0, abs=PRINTED)
+    assert output[2] == pytest.approx(step + share * output[1], rel=0, abs=PRINTED)
+    assert output[3] == pytest.approx(-step + share * output[2], rel=0, abs=PRINTED)
+    assert output[3] - (-step) == pytest.approx(share * step * (1 + share + share ** 2), rel=1e-6)
+
+
+def test_sine_is_read_at_both_sampling_instants(tmp_path, program):
+    values = parameters()
+    frequency = 10e3
+    output = simulate(tmp_path, program, values, offset=-15, imbalance=0.3 * PICO, sine=(PICO, frequency))
+    for n, level in enumerate(output, 1):
+        clamp_opens = n * PERIOD - LOW_TIME + values["t_settle"]
+        hold_opens = n * PERIOD + values["t_hold_open"]
+        deflection = PICO * (math.sin(2 * math.pi * frequency * clamp_opens)
+                             + math.sin(2 * math.pi * frequency * hold_opens)) / 2
+        expected = ideal(values, 16, 0.3 * PICO - values["c_ofs15"] + deflection)
+        assert level == pytest.approx(expected, rel=0, abs=PRINTED), n
+
+
+def test_samples_carry_the_rising_edge_times(tmp_path, program):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 4, C0, 0.0)
+    samples = icarus.run(program, tmp_path / "p", tmp_path / "s")
+    assert [n for n, _, _ in samples] == [1, 2, 3, 4]
+    assert [time for _, time, _ in samples] == pytest.approx([PERIOD * n for n in range(1, 5)])
+
+
+def test_write_parameters_refuses_incomplete_or_non_finite(tmp_path):
+    values = parameters()
+    del values["c_ofs31"]
+    with pytest.raises(ModelError, match="c_ofs31"):
+        icarus.write_parameters(tmp_path / "p", values)
+    with pytest.raises(ModelError, match="c_f32"):
+        icarus.write_parameters(tmp_path / "p", parameters(c_f32=1e-12))
+    for bad in (math.nan, math.inf):
+        with pytest.raises(ModelError, match="gbw"):
+            icarus.write_parameters(tmp_path / "p", parameters(gbw=bad))
+    assert not (tmp_path / "p").exists()
+
+
+def test_names_are_the_models(tmp_path):
+    assert len(icarus.PARAMETER_NAMES) == 84
+    assert {f"c_f{code}" for code in range(32)} <= set(icarus.PARAMETER_NAMES)
+    assert set(parameters()) == set(icarus.PARAMETER_NAMES)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("t_drain 3.5e-06\n", ""), "missing parameters: t_drain"),
+    (lambda text: text + "c_h 1e-12\n", "parameter c_h is repeated"),
+    (lambda text: text + "c_f32 4e-12\n", "unknown parameter c_f32"),
+    (lambda text: text.replace("gbw 1000000000000000.0", "gbw nan"), "parameter gbw needs one finite value"),
+    (lambda text: text.replace("a0 1000000000000000.0", "a0 1e999"), "parameter a0 needs one finite value"),
+    (lambda text: text.replace("vp 3.75", "vp 3.75 V"), "parameter vp needs one finite value"),
+    (lambda text: text.replace("t_settle 1.9e-06", "t_settle -1.9e-06"), "parameter t_settle is negative"),
+])
+def test_model_stops_on_a_bad_parameter_file(tmp_path, program, edit, message):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    (tmp_path / "p").write_text(edit((tmp_path / "p").read_text()))
+    icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 2, C0, 0.0)
+    with pytest.raises(ModelError, match=message):
+        icarus.run(program, tmp_path / "p", tmp_path / "s")
+
+
+def test_comments_and_blank_lines_are_read(tmp_path, program):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    text = "# block figures\n\n" + (tmp_path / "p").read_text().replace("vn 1.25\n", "vn 1.25   # reference\n")
+    (tmp_path / "p").write_text(text)
+    icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 2, C0, 0.0)
+    assert len(icarus.run(program, tmp_path / "p", tmp_path / "s")) == 2
+
+
+def test_model_stops_on_a_bad_stimulus(tmp_path, program):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    (tmp_path / "s").write_text("gain 16\noffset 0\nperiod 16e-6\nlow_time 8e-6\nperiods 3\nc0 20e-12\n")
+    with pytest.raises(ModelError, match="imbalance is missing"):
+        icarus.run(program, tmp_path / "p", tmp_path / "s")
+
+
+def test_model_that_never_leaves_x_fails(tmp_path):
+    sources = [source for source in icarus.MODEL_SOURCES if not source.endswith("dowsecv_model.sv")]
+    stand_in = icarus.compile_model(str(tmp_path / "x.vvp"),
+                                    sources + [os.path.join(CASES, "x_model.sv"), icarus.RUN_SOURCE])
+    icarus.write_parameters(tmp_path / "p", parameters())
+    icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 3, C0, 0.0)
+    with pytest.raises(ModelError, match="sample 1 is not finite"):
+        icarus.run(stand_in, tmp_path / "p", tmp_path / "s")
+
+
+GOOD = ["@@sample 1 1.600000000e-05 2.987909243e+00", "@@sample 2 3.200000000e-05 2.012090757e+00", "@@done"]
+
+
+def test_read_samples():
+    assert icarus.read_samples(["VCD info", *GOOD], 2) == [(1, 16e-6, 2.987909243), (2, 32e-6, 2.012090757)]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (GOOD[:2], "without @@done"),
+    ([GOOD[0], GOOD[2]], "1 samples for 2 periods"),
+    ([GOOD[1], GOOD[0], GOOD[2]], "sample 1 is missing"),
+    ([GOOD[0], "@@sample 2 3.2e-05", GOOD[2]], "garbled"),
+    ([GOOD[0], "@@sample 2 3.2e-05 2.5 V", GOOD[2]], "garbled"),
+    ([GOOD[0], "@@sample 2 3.2e-05 x", GOOD[2]], "unknown"),
+    ([GOOD[0], "@@sample 2 3.2e-05 z", GOOD[2]], "unknown"),
+    ([GOOD[0], "@@sample 2 3.2e-05 nan", GOOD[2]], "not finite"),
+    ([GOOD[0], "@@sample 2 3.2e-05 -inf", GOOD[2]], "not finite"),
+    ([GOOD[0], GOOD[2], GOOD[1]], "after @@done"),
+])
+def test_read_samples_rejects(lines, message):
+    with pytest.raises(ModelError, match=message):
+        icarus.read_samples(lines, 2)
+
+
+def test_errors_are_simulation_errors():
+    assert issubclass(ModelError, SimulationError)
