@@ -95,7 +95,7 @@ offset unit fails LVS and array_trim_dnl.
 
 ## Use
 
-Tools: ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with
+Tools: ngspice 45, Magic, Netgen, KLayout and Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with
 numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which the
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list, signoff/pending, which says why each item is open.
@@ -108,6 +108,10 @@ Run the tests (pytest, the pending list, the drawn array, then `signoff run` on 
 configuration in signoff/):
 
     python3 -m pip install -r requirements.txt && make test
+
+Run the known answers of the real-number model (doc/model.rst):
+
+    make model-test
 
 `make layout` writes build/layout/cap_array.gds from layout/cap_array.tcl, `make plots` renders
 the datasheet's curves from the last sign-off run, and `make -j 8 crossings` runs every block's
@@ -125,9 +129,10 @@ cores a whole run took 606 s: about 75 s for the drawn array's configuration (DR
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level |
 | benches/ | ngspice decks, one per measurement, and the shared bench environment |
-| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, crossings page |
+| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, crossings page, model runner |
+| model/ | real-number SystemVerilog model, its testbench for records and its self-checking testbench |
 | tests/ | unit tests of that code; tests/faults holds the planted faults |
 | layout/ | the Magic script of the drawn array and its plot |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the configuration with the passives opposite the transistors, outside CI |
-| doc/ | datasheet, design review, design notes, crossings |
+| doc/ | datasheet, design review, design notes, crossings, model |
