@@ -50,7 +50,7 @@ pending:
 	@cat signoff/pending
 
 # signoff's verdict stays the last line of the output
-test: pytest pending signoff
+test: pytest model-test pending signoff
 
 plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
@@ -104,3 +104,46 @@ build/crossings/%.run: $(CROSSING_INPUTS)
 	$(crossing_command) > build/crossings/$*.log 2>&1; status=$$?; \
 	printf 'command: %s\ndate: %s\nexit: %s\nseconds: %s\n' "$(crossing_command)" $$date $$status \
 		$$(( $$(date +%s) - start )) > $@
+
+# records outside CI: the model on parameters simulated at each point, committed with their date
+RECORD_CONFIG := records/dowsecv.toml
+RECORD_RUNS := build/records/parameters
+DRIFT_TEMPS := -40 -15 0 27 50 75 100 125
+DRIFT_SUPPLIES := 4.5 5 5.5
+DRIFT_POINTS := $(foreach temp,$(DRIFT_TEMPS),$(foreach vdd,$(DRIFT_SUPPLIES),drift_$(temp)_$(vdd)))
+
+at_tt := --corner tt
+at_ss_cold := --corner ss_cold
+at_ff_hot := --corner ff_hot
+at_ss_cold_trim := --corner ss_cold --at vdd=5.0 --at temp=27
+at_ff_hot_trim := --corner ff_hot --at vdd=5.0 --at temp=27
+point_arguments = $(if $(filter drift_%,$(1)),--corner tt --at vdd=$(word 3,$(subst _, ,$(1))) \
+	--at temp=$(word 2,$(subst _, ,$(1))),$(at_$(1)))
+parameter_command = signoff sim $(RECORD_CONFIG) parameters $(call point_arguments,$*) --samples 0 \
+	--out $(RECORD_RUNS)/$* -j 1
+RECORD_INPUTS := $(RECORD_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice \
+	benches/*.spi benches/model/*.spi) dowsecv/model.py dowsecv/blocks.py dowsecv/icarus.py
+
+.PHONY: records record-linearity record-frequency record-drift
+
+records: record-linearity record-frequency record-drift record-noise
+
+# a failed run is recorded with its exit status, and the record then says that it failed
+$(RECORD_RUNS)/%.run: $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	@echo "$(parameter_command)"
+	@date=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	$(parameter_command) > $(RECORD_RUNS)/$*.log 2>&1; status=$$?; \
+	printf 'command: %s\ndate: %s\nexit: %s\n' "$(parameter_command)" $$date $$status > $@
+
+record-linearity: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,tt ss_cold ff_hot ss_cold_trim ff_hot_trim))
+	$(PYTHON) -m dowsecv.records linearity --runs $(RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records plots
+
+record-frequency: $(RECORD_RUNS)/tt.run
+	$(PYTHON) -m dowsecv.records frequency --runs $(RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records plots
+
+record-drift: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,$(DRIFT_POINTS)))
+	$(PYTHON) -m dowsecv.records drift --runs $(RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records plots

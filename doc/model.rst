@@ -29,10 +29,13 @@ V1 is the OTA output when the clamp opens and V2 when the hold opens. The held o
 
 ::
 
-   out = vcom + r + k (V2 - V1),   k = c_c / (c_c + c_px + c_h + c_adc)
-   r   = (out_prev - vcom) c_h / (c_c + c_px + c_h) exp(-t_clamped / (r_clamp (c_c + c_px + c_h)))
+   held = vcom + r + k (V2 - V1),   k = c_c / (c_c + c_px + c_h + c_adc)
+   out  = vcom + adc_capture_gain (held - vcom)
+   r    = (held_prev - vcom) c_h / (c_c + c_px + c_h) exp(-t_clamped / (r_clamp (c_c + c_px + c_h)))
 
-where t_clamped runs from the hold closing to the clamp opening. With constant plates
+where t_clamped runs from the hold closing to the clamp opening. The ADC's track switch injects a
+charge that depends on the level it releases, so the ADC keeps slightly more than the held
+swing (adc_capture_gain is about 1.004 at tt). Left out, this term made the model read 0.4 % low. With constant plates
 out - vcom is (vp - vn) (C_T - C_B +- C_ofs) k / C_f, reduced by 1 / (1 + 1 / (a0 beta)) and by
 the settling left at the hold opening. V1 sees the plates in the reset state and V2 in the
 transfer state, so a change of C_T - C_B between the two samples is read as their average.
@@ -121,8 +124,48 @@ names is model/parameter_names.svh, which dowsecv.icarus reads as well.
 +----------------------------+------+-------------------------------------------------------+
 | r_clamp                    | ohm  | clamp path to vcom                                    |
 +----------------------------+------+-------------------------------------------------------+
+| adc_capture_gain           | V/V  | swing the ADC keeps at its release over the swing of |
+|                            |      | the held output                                       |
++----------------------------+------+-------------------------------------------------------+
 | t_reset_open to t_drain    | s    | phase delays, see Phases                              |
 +----------------------------+------+-------------------------------------------------------+
+
+Parameters from the blocks
+--------------------------
+
+The model bench (``python3 -m dowsecv.model``, bench ``model`` of signoff/dowsecv.toml) simulates
+each block with its real neighbours at the run's corner and writes the parameter file. The decks
+are in benches/model and load every net with the wire loads of cells/dowsecv.spice, which they
+share as parameters with the top level.
+
++-------------------+--------------------------------------------------+-------------------------------+
+| deck              | simulation                                       | parameters                    |
++===================+==================================================+===============================+
+| array.spi         | cap_array (its extraction under signoff), reset  | c_f0 to c_f31, c_ofs0 to      |
+|                   | open, 1 kHz AC current into the summing node     | c_ofs31, c_array_total        |
+|                   | from ota_out, from trim and from the node itself |                               |
++-------------------+--------------------------------------------------+-------------------------------+
+| sample_hold.spi   | cds_sample_hold and the bench's ADC in static    | c_c, c_px, c_h, c_adc,        |
+|                   | switch states, 1 kHz AC probes, two operating    | r_clamp, and k as a check     |
+|                   | points with the clamp closed                     |                               |
++-------------------+--------------------------------------------------+-------------------------------+
+| adc_release.spi   | the island moved by +-0.5 V on the OTA side,     | adc_capture_gain              |
+|                   | then the ADC released with the benches' edges    |                               |
++-------------------+--------------------------------------------------+-------------------------------+
+| ota.spi           | OTA in open loop, DC feedback through a bench    | a0 (at 0.1 Hz), gbw, c_ota_in |
+|                   | inductor, loaded by the sample-and-hold          |                               |
++-------------------+--------------------------------------------------+-------------------------------+
+| phases.spi        | the clocked macro, delays from the start of each | t_reset_open to t_drain       |
+|                   | bench clock edge to the phases at vdd/2          |                               |
++-------------------+--------------------------------------------------+-------------------------------+
+
+vp, vn and vcom are the corner's references, and c0, the imbalance and c_pad_mass are the
+bench's sensor from benches/environment.spi. The bench then runs the model at gain codes 0, 16
+and 31 and the transistors of the whole macro at codes 0 and 31, each with C_T - C_B at -1 pF
+for four periods and then +1 pF for four, offset code 0, and compares the sensitivities. It prints
+sensitivity_error_pct (the larger magnitude of the two codes) and the model's
+sensitivity_code16_mv_per_pf, and exits non-zero when a simulation fails or a figure is missing.
+Its figures are in the datasheet.
 
 Running
 -------

@@ -138,14 +138,20 @@ PHASE_EDGES = (
 
 
 def phases(session, vdd, period):
-    """Delays from the clk pin's edges to the phases, in the last simulated period."""
+    """Delays from the start of each bench clock edge to the phases, in the last simulated period.
+
+    The model's clk edge is the instant the bench clock's source starts to move, which is also what
+    the bench's adc switches are timed from. The clock buffer trips before the clk pin reaches vdd/2,
+    so a delay read from vdd/2 can come out negative.
+    """
     nodes = sorted({node for _, _, node, _ in PHASE_EDGES})
-    commands = ["save v(clk) " + " ".join(f"v({node})" for node in nodes),
+    commands = ["save v(clk_source) " + " ".join(f"v({node})" for node in nodes),
                 f"tran 20n {PHASE_PERIODS * period:.6g}"]
     start = (PHASE_PERIODS - 1) * period - 50e-9
     for name, clk_edge, node, edge in PHASE_EDGES:
         # the falling clk edge comes half a period after the rising one
-        commands.append(f"meas tran {name} trig v(clk) val={vdd / 2:g} {clk_edge}=1 td={start:.6g} "
+        start_level = 0.99 * vdd if clk_edge == "fall" else 0.01 * vdd
+        commands.append(f"meas tran {name} trig v(clk_source) val={start_level:g} {clk_edge}=1 td={start:.6g} "
                         f"targ v({node}) val={vdd / 2:g} {edge}=1 td={start:.6g}")
         commands.append(f"echo {name} = $&{name}")
     commands.append("destroy all")

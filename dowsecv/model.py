@@ -2,6 +2,7 @@
 sensitivity is compared with a transistor transient of the whole macro at gain codes 0 and 31."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -88,14 +89,24 @@ def transistor_sensitivities(session, period, codes):
 
 def model_sensitivities(folder, parameters, sensor_values, period, low_time, codes, offset=0):
     found = {}
+    program = icarus.compile_model(os.path.join(folder, "model.vvp"))
     for code in codes:
         stimulus = os.path.join(folder, f"stimulus_{code}.txt")
         icarus.write_stimulus(stimulus, gain=code, offset=offset, period=period, low_time=low_time,
                               periods=sample_periods()[-1], c0=sensor_values["c0"],
                               imbalance=sensor_values["imbalance"], steps=deflection_steps(period))
-        samples = icarus.run(parameters, stimulus, folder=folder)
+        samples = icarus.run(program, parameters, stimulus)
         found[code] = sensitivity({n: value for n, _, value in samples})
     return found
+
+
+def agreement(model, transistors):
+    """Error of the model against the transistors in percent at each compared code, and the worst magnitude."""
+    missing = [code for code in transistors if code not in model]
+    if missing or not transistors:
+        raise SimulationError(f"the model has no sensitivity at codes {missing}")
+    errors = {code: (model[code] / transistors[code] - 1) * 100 for code in sorted(transistors)}
+    return errors, max(abs(error) for error in errors.values())
 
 
 def block_parameters(folder, header, netlist, root, vdd, period):
@@ -104,6 +115,8 @@ def block_parameters(folder, header, netlist, root, vdd, period):
     runs = (("array", "cap_array with its wiring", "array.spi", False, False, lambda s: blocks.array(s, vdd)),
             ("sample_hold", "cds_sample_hold with its wiring and the adc", "sample_hold.spi", True, False,
              blocks.sample_hold),
+            ("adc_release", "sample-and-hold releasing the adc", "adc_release.spi", True, False,
+             blocks.adc_release),
             ("ota", "ota open loop with its load", "ota.spi", True, False, blocks.ota),
             ("phases", "phase generator in the clocked macro", "phases.spi", True, True,
              lambda s: blocks.phases(s, vdd, period)))
@@ -143,12 +156,12 @@ def main(argv=None):
     figures = block_parameters(folder, header, netlist, root, corner["vdd"], period)
     parameters = {name: corner[name] for name in ("vp", "vn", "vcom")}
     parameters["c_pad_mass"] = sensor_values["c_pad_mass"]
-    parameters.update({name: value for name, value in figures.items() if name in icarus.PARAMETERS})
+    parameters.update({name: value for name, value in figures.items() if name in icarus.PARAMETER_NAMES})
     path = os.path.join(folder, "parameters.txt")
     icarus.write_parameters(path, parameters)
     print(f"k_sample_hold = {figures['k_sample_hold']:.5f}")
     print(f"gbw_mhz = {figures['gbw'] * 1e-6:.4g}")
-    print(f"a0_db = {20 * __import__('math').log10(figures['a0']):.2f}")
+    print(f"a0_db = {20 * math.log10(figures['a0']):.2f}")
     if args.parameters_only:
         return 0
 
@@ -164,13 +177,13 @@ def main(argv=None):
     with open(os.path.join(folder, "macro.log"), "w") as log, Session(deck, log=log) as session:
         transistors = transistor_sensitivities(session, period, COMPARED_CODES)
 
-    errors = {code: (model[code] / transistors[code] - 1) * 100 for code in COMPARED_CODES}
+    errors, worst = agreement(model, transistors)
     for code in COMPARED_CODES:
         print(f"transistor_code{code}_mv_per_pf = {transistors[code] * 1e-9:.3f}")
         print(f"model_code{code}_mv_per_pf = {model[code] * 1e-9:.3f}")
         print(f"error_code{code}_pct = {errors[code]:.3f}")
     print(f"sensitivity_code16_mv_per_pf = {model[MID_GAIN] * 1e-9:.3f}")
-    print(f"sensitivity_error_pct = {max(abs(error) for error in errors.values()):.3f}")
+    print(f"sensitivity_error_pct = {worst:.3f}")
     return 0
 
 

@@ -47,7 +47,7 @@ class Session:
         self.count = 0
         self.process = subprocess.Popen(list(command), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run(["set noaskquit", f"source {deck}"])
+        self.run(["set noaskquit", "set num_threads=1", f"source {deck}"])
 
     def run(self, commands):
         """Send commands, return what ngspice printed up to the marker; stop on any error line."""

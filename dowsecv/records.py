@@ -20,7 +20,7 @@ from . import icarus, noise
 from .ladder import fit_ladder
 from .model import sensor
 from .ngspice import SimulationError
-from .trim import Point, trim
+from .trim import trim
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -74,6 +74,7 @@ class Model:
         self.sensor = sensor(os.path.join(ROOT, "benches", "environment.spi"))
         self.count = 0
         os.makedirs(folder, exist_ok=True)
+        self.program = icarus.compile_model(os.path.join(folder, "model.vvp"))
 
     def run(self, gain, offset, periods, steps=(), sine=None):
         self.count += 1
@@ -81,7 +82,7 @@ class Model:
         icarus.write_stimulus(stimulus, gain=gain, offset=offset, period=self.period, low_time=self.low_time,
                               periods=periods, c0=self.sensor["c0"], imbalance=self.sensor["imbalance"],
                               steps=steps, sine=sine)
-        samples = icarus.run(self.parameters, stimulus, folder=self.folder)
+        samples = icarus.run(self.program, self.parameters, stimulus)
         return {n: value - self.values["vcom"] for n, _, value in samples}, {n: time for n, time, _ in samples}
 
     def levels(self, gain, offset, deflections, dwell=DWELL):
@@ -161,3 +162,260 @@ def write_record(path, name, command, date, source, status, header, rows):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(header)
         writer.writerows(rows)
+
+
+def run_date(folder):
+    """Date of a parameter run, from the .run file that the make target wrote beside its folder."""
+    with open(folder.rstrip("/") + ".run") as handle:
+        for line in handle:
+            key, _, value = line.partition(":")
+            if key == "date":
+                return value.strip()
+    raise SimulationError(f"{folder}.run has no date")
+
+
+def run_status(folder):
+    with open(folder.rstrip("/") + ".run") as handle:
+        for line in handle:
+            key, _, value = line.partition(":")
+            if key == "exit":
+                return int(value)
+    raise SimulationError(f"{folder}.run has no exit status")
+
+
+class Point:
+    """One parameter run of the records configuration, and the model on it."""
+
+    def __init__(self, runs, name, scratch):
+        self.name = name
+        self.folder = os.path.join(runs, name)
+        if run_status(self.folder) != 0:
+            raise SimulationError(f"the parameter run {name} failed (see {self.folder}.log)")
+        self.date = run_date(self.folder)
+        self.values = read_parameters(parameter_file(self.folder))
+        self.model = Model(parameter_file(self.folder), os.path.join(scratch, name), 1 / fclk(self.folder))
+
+
+def fclk(folder):
+    found = glob.glob(os.path.join(folder, "spec", "parameters", "*", "header.spice"))
+    if len(found) != 1:
+        raise SimulationError(f"{folder}: {len(found)} headers, expected one")
+    with open(found[0]) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] == ".param" and words[1].startswith("fclk="):
+                return float(words[1][len("fclk="):])
+    raise SimulationError(f"{found[0]} gives no fclk")
+
+
+def model_trim(point):
+    """The trim procedure of the product, run on the model instead of the transistors."""
+    return trim(point.model.measure_many)
+
+
+TRIM_POINT = {"tt": "tt", "ss_cold": "ss_cold_trim", "ff_hot": "ff_hot_trim"}
+MODEL_SOURCE = ("real-number model (model/, Icarus) with parameters from the model bench's block simulations "
+                "(schematic blocks, cap_array extracted) at each stated point; the trim procedure of the "
+                "product run on the model at 27 C and 5.0 V")
+
+
+def linearity(runs, scratch):
+    rows, summary, dates, missed = [], [], [], []
+    for corner in CORNERS:
+        trim_point = Point(runs, TRIM_POINT[corner], scratch)
+        point = trim_point if TRIM_POINT[corner] == corner else Point(runs, corner, scratch)
+        dates += [trim_point.date, point.date]
+        codes = model_trim(trim_point)
+        held = point.model.levels(codes.gain_code, codes.offset_code, LINEARITY)
+        fit = fit_ladder(held)
+        for deflection in LINEARITY:
+            line = fit.sensitivity * deflection + fit.intercept
+            rows.append([corner, f"{deflection * 1e12:.1f}", f"{held[deflection] * 1e3:.4f}",
+                         f"{(held[deflection] - line) * 1e3:.5f}"])
+        summary += [["offset code", corner, codes.offset_code, ""], ["gain code", corner, codes.gain_code, ""],
+                    ["sensitivity", corner, f"{fit.sensitivity * 1e-9:.3f}", "mV/pF"],
+                    ["offset", corner, f"{fit.offset * 1e3:.3f}", "mV"],
+                    ["nonlinearity", corner, f"{fit.nonlinearity * 100:.5f}", "% FS"]]
+        if fit.nonlinearity > 1e-3:
+            missed.append(corner)
+    status = ("nonlinearity within 0.1 % of full scale at every corner" if not missed else
+              f"nonlinearity above 0.1 % of full scale at {', '.join(missed)}")
+    return rows, summary, max(dates), status, not missed
+
+
+def frequency_response(runs, scratch, corner="tt"):
+    point = Point(runs, corner, scratch)
+    codes = model_trim(point)
+    dc, _ = point.model.sensitivity(codes.gain_code, codes.offset_code)
+    period = point.model.period
+    rows, responses = [], {}
+    for frequency in FREQUENCIES:
+        settle = 4
+        periods = settle + max(200, math.ceil(2 / (frequency * period)))
+        samples, times = point.model.run(codes.gain_code, codes.offset_code, periods,
+                                         sine=(SINE_AMPLITUDE, frequency))
+        kept = [n for n in sorted(samples) if n > settle]
+        amplitude, phase = sine_fit([times[n] for n in kept], [samples[n] for n in kept], frequency)
+        gain = amplitude / (SINE_AMPLITUDE * dc)
+        responses[frequency] = gain
+        average, _, _ = predicted_shares(point.values, frequency, period, point.model.low_time)
+        rows.append([f"{frequency:g}", f"{gain:.6f}", f"{20 * math.log10(gain):.4f}", f"{math.degrees(phase):.3f}",
+                     f"{1 - average:.6f}"])
+    summary = [["DC sensitivity", corner, f"{dc * 1e-9:.3f}", "mV/pF"]]
+    for frequency in SHARE_FREQUENCIES:
+        average, memory, share = predicted_shares(point.values, frequency, period, point.model.low_time)
+        loss = 1 - responses[frequency]
+        where = f"{frequency / 1e3:g} kHz"
+        summary += [["gain against DC", where, f"{responses[frequency]:.5f}", ""],
+                    ["loss, two-sample average", where, f"{average * 100:.4f}", "%"],
+                    ["loss, sample memory", where, f"{memory * 100:.2e}", "%"],
+                    ["loss, rest", where, f"{(loss - average - memory) * 100:.4f}", "%"]]
+    summary.append(["sample memory share", corner, f"{share:.2e}", ""])
+    top = max(FREQUENCIES)
+    summary.append(["gain against DC", f"{top / 1e3:g} kHz", f"{responses[top]:.4f}", ""])
+    rest = [abs(1 - responses[f] - predicted_shares(point.values, f, period, point.model.low_time)[0])
+            for f in SHARE_FREQUENCIES]
+    ok = max(rest) < 1e-3
+    status = ("the two-sample average accounts for the loss at 1 and 10 kHz within 0.1 %" if ok else
+              "the loss at 1 or 10 kHz differs from the two-sample average by more than 0.1 %")
+    return rows, summary, point.date, status, ok
+
+
+def drift(runs, scratch):
+    reference = Point(runs, drift_name(27, 5.0), scratch)
+    codes = model_trim(reference)
+    rows, dates, sensitivities, offsets = [], [], [], []
+    for supply in SUPPLIES:
+        for temperature in TEMPERATURES:
+            point = reference if (temperature, supply) == (27, 5.0) else \
+                Point(runs, drift_name(temperature, supply), scratch)
+            dates.append(point.date)
+            sensitivity, offset = point.model.sensitivity(codes.gain_code, codes.offset_code)
+            sensitivities.append(sensitivity)
+            offsets.append(offset)
+            rows.append([f"{temperature:g}", f"{supply:g}", f"{sensitivity * 1e-9:.3f}", f"{offset * 1e3:.3f}"])
+    summary = [["offset code", "27 C, 5.0 V", codes.offset_code, ""], ["gain code", "27 C, 5.0 V", codes.gain_code, ""],
+               ["sensitivity, least", "-40 to 125 C, 4.5 to 5.5 V", f"{min(sensitivities) * 1e-9:.3f}", "mV/pF"],
+               ["sensitivity, greatest", "-40 to 125 C, 4.5 to 5.5 V", f"{max(sensitivities) * 1e-9:.3f}", "mV/pF"],
+               ["offset, least", "-40 to 125 C, 4.5 to 5.5 V", f"{min(offsets) * 1e3:.3f}", "mV"],
+               ["offset, greatest", "-40 to 125 C, 4.5 to 5.5 V", f"{max(offsets) * 1e3:.3f}", "mV"]]
+    ok = all(abs(value / 0.5e12 - 1) <= 0.01 for value in sensitivities) and all(abs(value) <= 15e-3 for value in offsets)
+    status = ("sensitivity within 500 mV/pF +-1 % and offset within +-15 mV at every point" if ok else
+              "sensitivity or offset outside the specification's window at some point")
+    return rows, summary, max(dates), status, ok
+
+
+def drift_name(temperature, supply):
+    return f"drift_{temperature:g}_{supply:g}"
+
+
+RECORDS = {
+    "linearity": (linearity, ["corner", "deflection_pf", "out_mv", "deviation_mv"],
+                  "linearity over +-2 pF in 0.1 pF steps, trimmed codes"),
+    "frequency": (frequency_response, ["frequency_hz", "gain", "gain_db", "phase_deg", "two_sample_average"],
+                  "response to a 1 pF sine in C_T - C_B at tt, trimmed codes"),
+    "drift": (drift, ["temp_c", "vdd_v", "sensitivity_mv_per_pf", "offset_mv"],
+              "sensitivity and offset after the 27 C, 5.0 V trim, tt process"),
+}
+
+
+def write_model_record(name, runs, scratch, output, command):
+    """Run one model record and write its data and summary; a failed record is written as one."""
+    function, header, title = RECORDS[name]
+    os.makedirs(output, exist_ok=True)
+    source = f"{title}; {MODEL_SOURCE}"
+    try:
+        rows, summary, date, status, ok = function(runs, scratch)
+    except (OSError, SimulationError, ValueError) as error:
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        status = f"failed: {error}"
+        write_record(os.path.join(output, f"{name}.csv"), name, command, date, source, status, header, [])
+        write_record(os.path.join(output, f"{name}.summary.csv"), name, command, date, source, status,
+                     ["quantity", "where", "value", "unit"], [])
+        print(f"{name}: {status}", file=sys.stderr)
+        return False
+    status = ("met: " if ok else "missed: ") + status
+    write_record(os.path.join(output, f"{name}.csv"), name, command, date, source, status, header, rows)
+    write_record(os.path.join(output, f"{name}.summary.csv"), name, command, date, source, status,
+                 ["quantity", "where", "value", "unit"], summary)
+    print(f"{name}: {status}")
+    return ok
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="records made outside CI")
+    parser.add_argument("record", choices=sorted(RECORDS) + ["plots"])
+    parser.add_argument("--runs", default="build/records/parameters", help="folders of the parameter runs")
+    parser.add_argument("--scratch", default="build/records/model", help="model stimuli and programs")
+    parser.add_argument("--output", default="doc/records")
+    parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--command", default=None, help="the command that made the record, as recorded")
+    args = parser.parse_args(argv)
+    if args.record == "plots":
+        plot_records(args.output, args.plots)
+        return 0
+    command = args.command or f"make record-{args.record}"
+    return 0 if write_model_record(args.record, args.runs, args.scratch, args.output, command) else 1
+
+
+def read_record(path):
+    """Comment lines as a mapping, then the CSV rows as dictionaries."""
+    meta, lines = {}, []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("# "):
+                key, _, value = line[2:].partition(":")
+                meta[key.strip()] = value.strip()
+            else:
+                lines.append(line)
+    return meta, list(csv.DictReader(lines))
+
+
+def plot_records(records, plots):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    meta, rows = read_record(os.path.join(records, "frequency.csv"))
+    if rows:
+        fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(5.2, 4.2), dpi=110, sharex=True)
+        frequency = [float(row["frequency_hz"]) for row in rows]
+        gain_axis.semilogx(frequency, [float(row["gain_db"]) for row in rows], "o-", label="model")
+        gain_axis.semilogx(frequency, [20 * math.log10(float(row["two_sample_average"])) for row in rows], "--",
+                           label="cos(pi f dt) of the two-sample average")
+        phase_axis.semilogx(frequency, [float(row["phase_deg"]) for row in rows], "o-")
+        gain_axis.set_ylabel("gain against DC (dB)")
+        phase_axis.set_ylabel("phase (deg)")
+        phase_axis.set_xlabel("frequency of C_T - C_B (Hz)")
+        gain_axis.legend(fontsize=7)
+        gain_axis.set_title(f"frequency response, model at tt ({meta.get('date', '')[:10]})", fontsize=9)
+        for axis in (gain_axis, phase_axis):
+            axis.grid(True, which="both", alpha=0.3)
+        fig.tight_layout()
+        fig.savefig(os.path.join(plots, "frequency.png"))
+        plt.close(fig)
+
+    meta, rows = read_record(os.path.join(records, "drift.csv"))
+    if rows:
+        fig, (sensitivity_axis, offset_axis) = plt.subplots(2, 1, figsize=(5.2, 4.2), dpi=110, sharex=True)
+        for supply in SUPPLIES:
+            chosen = [row for row in rows if float(row["vdd_v"]) == supply]
+            temperature = [float(row["temp_c"]) for row in chosen]
+            sensitivity_axis.plot(temperature, [float(row["sensitivity_mv_per_pf"]) for row in chosen], "o-",
+                                  label=f"{supply:g} V")
+            offset_axis.plot(temperature, [float(row["offset_mv"]) for row in chosen], "o-")
+        sensitivity_axis.set_ylabel("sensitivity (mV/pF)")
+        offset_axis.set_ylabel("offset (mV)")
+        offset_axis.set_xlabel("temperature (C)")
+        sensitivity_axis.legend(fontsize=7)
+        sensitivity_axis.set_title(f"drift after the 27 C trim, model at tt ({meta.get('date', '')[:10]})",
+                                   fontsize=9)
+        for axis in (sensitivity_axis, offset_axis):
+            axis.grid(True, alpha=0.3)
+        fig.tight_layout()
+        fig.savefig(os.path.join(plots, "drift.png"))
+        plt.close(fig)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,11 +4,12 @@
 module cds_sample_hold (
   input logic clamp, hold,
   input real ota_out,
-  input real vcom, c_c, c_px, c_h, c_adc, r_clamp,
+  input real vcom, c_c, c_px, c_h, c_adc, r_clamp, adc_capture_gain,
   output real out = $bitstoreal(64'h7ff8_0000_0000_0000)
 );
 
   real first = 0.0;
+  real held = 0.0;
   real shared = 0.0;
   real memory = 0.0;
   realtime hold_closed_at = 0.0;
@@ -21,7 +22,7 @@ module cds_sample_hold (
     if (hold && !hold_was) begin
       if (!clamp)
         $fatal(1, "the hold closes at %.9e s while the clamp is open", $realtime);
-      shared = (out - vcom) * c_h / (c_c + c_px + c_h);
+      shared = (held - vcom) * c_h / (c_c + c_px + c_h);
       hold_closed_at = $realtime;
     end
 
@@ -31,11 +32,12 @@ module cds_sample_hold (
       first = ota_out;
     end
 
-    // second sample, held for the adc
+    // second sample; the adc's release keeps adc_capture_gain of it
     if (!hold && hold_was) begin
       if (clamp_was)
         $fatal(1, "the hold opens at %.9e s while the clamp is closed", $realtime);
-      out = vcom + memory + c_c / (c_c + c_px + c_h + c_adc) * (ota_out - first);
+      held = vcom + memory + c_c / (c_c + c_px + c_h + c_adc) * (ota_out - first);
+      out = vcom + adc_capture_gain * (held - vcom);
     end
 
     clamp_was = clamp;

@@ -15,7 +15,7 @@ module dowsecv_model #(
 
   real setting [COUNT];
   real vp, vn, vcom, c_array_total, c_pad_mass, a0, gbw, c_ota_in;
-  real c_c, c_px, c_h, c_adc, r_clamp;
+  real c_c, c_px, c_h, c_adc, r_clamp, adc_capture_gain;
   real t_reset_open, t_settle, t_swap, t_hold_open, t_return, t_reset_close, t_drain;
   real c_f_code [0:31];
   real c_ofs_code [0:31];
@@ -96,6 +96,7 @@ module dowsecv_model #(
     c_h = value("c_h");
     c_adc = value("c_adc");
     r_clamp = value("r_clamp");
+    adc_capture_gain = value("adc_capture_gain");
     t_reset_open = value("t_reset_open");
     t_settle = value("t_settle");
     t_swap = value("t_swap");
@@ -135,7 +136,7 @@ module dowsecv_model #(
 
   cds_sample_hold sampler (
     .clamp(sampled[2]), .hold(sampled[1]), .ota_out, .vcom, .c_c, .c_px, .c_h, .c_adc, .r_clamp,
-    .out
+    .adc_capture_gain, .out
   );
 
 endmodule

@@ -2,7 +2,7 @@
 
 package dowsecv_parameters;
 
-  localparam int COUNT = 84;
+  localparam int COUNT = 85;
 
   // the python runner reads the same list
   string names [COUNT] =

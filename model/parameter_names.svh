@@ -9,7 +9,7 @@
   "c_ofs16", "c_ofs17", "c_ofs18", "c_ofs19", "c_ofs20", "c_ofs21", "c_ofs22", "c_ofs23",
   "c_ofs24", "c_ofs25", "c_ofs26", "c_ofs27", "c_ofs28", "c_ofs29", "c_ofs30", "c_ofs31",
   "c_array_total", "c_pad_mass", "a0", "gbw", "c_ota_in",
-  "c_c", "c_px", "c_h", "c_adc", "r_clamp",
+  "c_c", "c_px", "c_h", "c_adc", "r_clamp", "adc_capture_gain",
   "t_reset_open", "t_settle", "t_swap", "t_hold_open",
   "t_return", "t_reset_close", "t_drain"
 }

@@ -21,7 +21,7 @@ PRINTED = 1e-9
 def parameters(**changes):
     values = {"vp": 3.75, "vn": 1.25, "vcom": 2.5, "c_array_total": 5.9e-12, "c_pad_mass": 2e-12,
               "a0": 1e15, "gbw": 1e15, "c_ota_in": 1.2e-12, "c_c": 15e-12, "c_px": 0.5e-12, "c_h": 1e-12,
-              "c_adc": 2e-12, "r_clamp": 1e-3, "t_reset_open": 15e-9, "t_settle": 1.9e-6,
+              "c_adc": 2e-12, "r_clamp": 1e-3, "adc_capture_gain": 1.0, "t_reset_open": 15e-9, "t_settle": 1.9e-6,
               "t_swap": 1.98e-6, "t_hold_open": 12e-9, "t_return": 70e-9, "t_reset_close": 75e-9,
               "t_drain": 3.5e-6}
     for code in range(32):
@@ -72,6 +72,12 @@ def test_testbench_passes(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "@@pass" in result.stdout
     assert "FAIL" not in result.stdout
+
+
+def test_capture_gain_scales_the_sample(tmp_path, program):
+    values = parameters(adc_capture_gain=1.004)
+    output = simulate(tmp_path, program, values, imbalance=0.5 * PICO)
+    assert output[-1] == pytest.approx(1.004 * ideal(values, 16, 0.5 * PICO), rel=1e-8)
 
 
 def test_ideal_output_and_its_sign(tmp_path, program):
@@ -174,7 +180,7 @@ def test_write_parameters_refuses_incomplete_or_non_finite(tmp_path):
 
 
 def test_names_are_the_models(tmp_path):
-    assert len(icarus.PARAMETER_NAMES) == 84
+    assert len(icarus.PARAMETER_NAMES) == 85
     assert {f"c_f{code}" for code in range(32)} <= set(icarus.PARAMETER_NAMES)
     assert set(parameters()) == set(icarus.PARAMETER_NAMES)
 

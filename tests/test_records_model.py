@@ -1,0 +1,101 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from dowsecv import records
+from dowsecv.ngspice import SimulationError
+
+PERIOD = 16e-6
+
+
+def test_sine_fit_known_answer():
+    times = np.arange(400) * PERIOD
+    values = 0.3 * np.sin(2 * np.pi * 1e3 * times - 0.2) + 0.05
+    amplitude, phase = records.sine_fit(times, values, 1e3)
+    assert amplitude == pytest.approx(0.3, rel=1e-9)
+    assert phase == pytest.approx(-0.2, abs=1e-9)
+    inverted, flipped = records.sine_fit(times, -values, 1e3)
+    assert inverted == pytest.approx(0.3, rel=1e-9)
+    assert abs(flipped - phase) == pytest.approx(math.pi, abs=1e-9)
+
+
+def test_sine_fit_needs_samples():
+    with pytest.raises(ValueError):
+        records.sine_fit([0.0, 1.0], [0.0, 1.0], 1.0)
+
+
+def values(**changes):
+    found = {"t_settle": 2e-6, "t_hold_open": 1e-9, "t_drain": 3.6e-6, "c_c": 16e-12, "c_px": 30e-15,
+             "c_h": 1.1e-12, "r_clamp": 16.5e3}
+    found.update(changes)
+    return found
+
+
+def test_two_sample_average_share():
+    average, memory, share = records.predicted_shares(values(), 10e3, PERIOD, PERIOD / 2)
+    dt = PERIOD / 2 - 2e-6 + 1e-9
+    assert average == pytest.approx(1 - math.cos(math.pi * 10e3 * dt))
+    assert 0.01 < average < 0.03
+    assert memory == pytest.approx(0, abs=1e-9)
+
+
+def test_memory_share_known_answer():
+    # a slow clamp keeps share m of the last sample: the response at f is 1 / |1 - m e^-jwT|
+    slow = values(r_clamp=1e9)
+    _, memory, share = records.predicted_shares(slow, 1e3, PERIOD, PERIOD / 2)
+    island = 16e-12 + 30e-15 + 1.1e-12
+    clamped = PERIOD / 2 - 3.6e-6 + 2e-6
+    expected = 1.1e-12 / island * math.exp(-clamped / (1e9 * island))
+    assert share == pytest.approx(expected)
+    angle = 2 * math.pi * 1e3 * PERIOD
+    assert memory == pytest.approx(1 - 1 / abs(1 - expected * complex(math.cos(angle), -math.sin(angle))))
+    assert memory < 0
+
+
+def test_parameter_reader(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("# block figures\nc_c 1.6e-11\nvcom 2.5\n")
+    assert records.read_parameters(str(path)) == {"c_c": 1.6e-11, "vcom": 2.5}
+    for text in ("c_c 1.6e-11 F\n", "c_c nan\n", "c_c 1\nc_c 2\n", "c_c pico\n"):
+        path.write_text(text)
+        with pytest.raises(SimulationError):
+            records.read_parameters(str(path))
+
+
+def test_one_parameter_file_per_run(tmp_path):
+    with pytest.raises(SimulationError, match="0 parameter files"):
+        records.parameter_file(str(tmp_path))
+    for corner in ("tt", "tt_temp_27.0_vdd_5.0"):
+        folder = tmp_path / "spec" / "parameters" / corner
+        folder.mkdir(parents=True)
+        (folder / "parameters.txt").write_text("vcom 2.5\n")
+        if corner == "tt":
+            assert records.parameter_file(str(tmp_path)).endswith("tt/parameters.txt")
+    with pytest.raises(SimulationError, match="2 parameter files"):
+        records.parameter_file(str(tmp_path))
+
+
+def test_failed_parameter_run_is_refused(tmp_path):
+    (tmp_path / "tt.run").write_text("command: signoff sim\ndate: 2026-12-20T23:00:00Z\nexit: 1\n")
+    with pytest.raises(SimulationError, match="failed"):
+        records.Point(str(tmp_path), "tt", str(tmp_path / "scratch"))
+    (tmp_path / "ss.run").write_text("command: signoff sim\n")
+    with pytest.raises(SimulationError, match="no exit"):
+        records.run_status(str(tmp_path / "ss"))
+
+
+def test_failed_record_is_written_as_a_failure(tmp_path):
+    ok = records.write_model_record("drift", str(tmp_path / "missing"), str(tmp_path / "scratch"),
+                                    str(tmp_path / "records"), "make record-drift")
+    assert not ok
+    meta, rows = records.read_record(os.path.join(tmp_path, "records", "drift.summary.csv"))
+    assert meta["status"].startswith("failed")
+    assert meta["command"] == "make record-drift"
+    assert rows == []
+
+
+def test_drift_point_names_match_the_makefile():
+    assert records.drift_name(-40, 4.5) == "drift_-40_4.5"
+    assert records.drift_name(27, 5.0) == "drift_27_5"
