@@ -130,22 +130,29 @@ def folded_spectrum(frequency, psd, k, fs, dt, kelvin, c_island, c_adc, outputs,
 
     Every image f_o + m fs of the continuous spectrum inside low..high is weighted by the CDS
     response and folded onto f_o; its average over the first Nyquist band is the flat estimate of
-    the noise bench. The sampled kT/C terms are white.
+    the noise bench. The sampled kT/C terms are white. Outputs must lie in low..fs/2, because an
+    output below low would lose its own image to the band edge.
     """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape or frequency.size < 2:
+        raise ValueError("frequency and spectrum must be equal vectors of two points or more")
+    if not np.all(np.diff(frequency) > 0):
+        raise ValueError("frequency must rise")
     if np.any(psd <= 0) or not np.all(np.isfinite(psd)):
         raise ValueError("spectrum must be positive and finite")
     if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
         raise ValueError("spectrum does not cover the band")
+    if not (fs > 0 and 0 < dt < 1 / fs and k > 0 and kelvin > 0):
+        raise ValueError(f"fs {fs:g} Hz, dt {dt:g} s, k {k:g} or {kelvin:g} K out of range")
     if not 0 < c_adc < c_island:
         raise ValueError(f"ADC capacitance {c_adc:g} F must be positive and below the island's {c_island:g} F")
     images = np.arange(-math.ceil(high / fs) - 1, math.ceil(high / fs) + 2)
     white = (2 / fs) * noise.BOLTZMANN * kelvin / c_adc
     result = []
     for output in outputs:
-        if not 0 < output <= fs / 2:
-            raise ValueError(f"output frequency {output:g} Hz is outside the first Nyquist band")
+        if not low <= output <= fs / 2:
+            raise ValueError(f"output frequency {output:g} Hz is outside {low:g} Hz to fs/2")
         image = np.abs(output + images * fs)
         image = image[(image >= low) & (image <= high)]
         density = np.exp(np.interp(np.log(image), np.log(frequency), np.log(psd)))
@@ -161,3 +168,4 @@ def write_record(path, name, command, date, source, status, header, rows):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(header)
         writer.writerows(rows)
+
