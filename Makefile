@@ -95,3 +95,20 @@ build/crossings/%.run: $(CROSSING_INPUTS)
 	$(crossing_command) > build/crossings/$*.log 2>&1; status=$$?; \
 	printf 'command: %s\ndate: %s\nexit: %s\nseconds: %s\n' "$(crossing_command)" $$date $$status \
 		$$(( $$(date +%s) - start )) > $@
+
+# folded noise spectrum at the three corners, outside CI
+NOISE_RECORD_CORNERS := tt ss_cold ff_hot
+NOISE_RECORD_RUNS := $(NOISE_RECORD_CORNERS:%=record-noise-%)
+
+.PHONY: record-noise $(NOISE_RECORD_RUNS)
+
+record-noise: $(NOISE_RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records noise build/records/noise --command "make record-noise"
+
+# a failed run leaves its exit status for the record, so make goes on to it
+$(NOISE_RECORD_RUNS): record-noise-%: build/layout/cap_array.gds
+	@mkdir -p build/records/noise
+	rm -f build/records/noise/$*.status
+	signoff sim -j 1 $(CONFIG) noise --corner $* --samples 0 --out build/records/noise/$* \
+		> build/records/noise/$*.log 2>&1; echo $$? > build/records/noise/$*.status
+	@tail -n 3 build/records/noise/$*.log

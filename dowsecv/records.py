@@ -169,3 +169,209 @@ def write_record(path, name, command, date, source, status, header, rows):
         writer.writerow(header)
         writer.writerows(rows)
 
+
+NOISE_SOURCE = ("noise bench .noise at each corner (schematic blocks, cap_array extracted), CDS weighting and "
+                "folding; an estimate, because ngspice has no periodic noise analysis")
+NOISE_FIGURE = "noise.input_noise_af_rthz"
+NOISE_AGREEMENT = 0.03
+
+
+def corner_conditions(limits, corner):
+    """Temperature (K) and clock frequency (Hz) of one [[corner]] of a limits file."""
+    with open(limits, "rb") as handle:
+        tables = tomllib.load(handle).get("corner", [])
+    found = [table for table in tables if table.get("name") == corner]
+    if len(found) != 1:
+        raise ValueError(f"{limits}: {len(found)} corners named {corner}, expected one")
+    try:
+        temperature = float(found[0]["temp"])
+        clock = float(found[0]["params"]["fclk"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{limits}: corner {corner} has no usable temp or params.fclk") from None
+    if not math.isfinite(temperature) or not math.isfinite(clock) or clock <= 0:
+        raise ValueError(f"{limits}: corner {corner} has temp {temperature} and fclk {clock}")
+    return temperature + 273.15, clock
+
+
+def noise_limit(limits):
+    """The binding (not stretch) maximum on the noise bench's figure."""
+    with open(limits, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [row for row in rows if row.get("figure") == NOISE_FIGURE and not row.get("stretch", False)]
+    if len(found) != 1 or "max" not in found[0]:
+        raise ValueError(f"{limits}: {len(found)} binding rows with a max on {NOISE_FIGURE}, expected one")
+    return float(found[0]["max"])
+
+
+def noise_run_folder(folder, corner):
+    return os.path.join(folder, corner, "spec", "noise", corner)
+
+
+def corner_noise(run, kelvin, fs, outputs=NOISE_OUTPUTS):
+    """Folded spectra of one noise bench run, its value at 100 Hz and the bench's own figure.
+
+    Densities are returned as output V^2/Hz and input F/rtHz; the bench figure stays in aF/rtHz.
+    """
+    figures = noise.read_figures(os.path.join(run, "run.log"), noise.DECK_FIGURES)
+    bench = noise.read_figures(os.path.join(run, "post.log"), ("input_noise_af_rthz",))["input_noise_af_rthz"]
+    frequency, psd, _, unused, _ = noise.run_spectrum(run, kelvin)
+    if unused:
+        raise ValueError(f"{run}: listed switches {', '.join(unused)} have no noise term")
+    gain = figures["referral_gain_mv_per_pf"] * 1e9
+    if gain <= 0 or not 0 < figures["k"] < 1:
+        raise ValueError(f"{run}: deck figures out of range: {figures}")
+
+    # the record must reach the corner's own nyquist frequency
+    if not math.isclose(outputs[-1], fs / 2, rel_tol=1e-9):
+        raise ValueError(f"output frequencies end at {outputs[-1]:g} Hz, not at fs/2 = {fs / 2:g} Hz")
+    arguments = (frequency, psd, figures["k"], fs, figures["dt_us"] * 1e-6, kelvin,
+                 figures["c_island_pf"] * 1e-12, figures["c_adc_pf"] * 1e-12)
+    output = folded_spectrum(*arguments, outputs)
+    at_100 = folded_spectrum(*arguments, [100.0])[0]
+    return {"frequency": np.asarray(outputs, dtype=float), "output": output, "input": np.sqrt(output) / gain,
+            "at_100": math.sqrt(at_100) / gain, "bench": bench}
+
+
+def run_status(path):
+    """Exit status that the make target wrote for one signoff run, or None if it is unreadable."""
+    try:
+        with open(path) as handle:
+            return int(handle.read().strip())
+    except (OSError, ValueError):
+        return None
+
+
+def run_dates(runs):
+    """UTC span of the ngspice logs of the runs that left one."""
+    stamps = sorted(os.path.getmtime(os.path.join(run, "run.log")) for run in runs
+                    if os.path.exists(os.path.join(run, "run.log")))
+    if not stamps:
+        return "no run left a log"
+    times = [datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+             for stamp in (stamps[0], stamps[-1])]
+    return times[0] if times[0] == times[1] else f"{times[0]} to {times[1]}"
+
+
+def noise_status(spectra, failures, limit):
+    """The record's status sentence, and whether every run held and agreed with its bench figure."""
+    sentences = []
+    apart = []
+    if failures:
+        sentences.append("FAILED at " + ", ".join(failures) + ".")
+    if spectra:
+        gaps = {corner: spectrum["at_100"] * 1e18 / spectrum["bench"] - 1 for corner, spectrum in spectra.items()}
+        worst = max(gaps, key=lambda corner: abs(gaps[corner]))
+        apart = [corner for corner, gap in gaps.items() if abs(gap) > NOISE_AGREEMENT]
+        if apart:
+            sentences.append(f"The spectrum at 100 Hz does NOT agree with the bench's input_noise_af_rthz within "
+                             f"{NOISE_AGREEMENT:.0%} at {', '.join(apart)} (worst {gaps[worst]:+.1%} at {worst}), "
+                             "so the gap must be explained before the record is used.")
+        else:
+            sentences.append(f"The spectrum at 100 Hz agrees with the bench's input_noise_af_rthz within "
+                             f"{NOISE_AGREEMENT:.0%} at {', '.join(spectra)} (largest gap {gaps[worst]:+.2%}, "
+                             f"at {worst}), as it should, because the figure is the band average of the same "
+                             "folded spectrum.")
+        peaks = {corner: float(np.max(spectrum["input"])) * 1e18 for corner, spectrum in spectra.items()}
+        highest = max(peaks, key=peaks.get)
+        relation = "below" if peaks[highest] <= limit else "ABOVE"
+        sentences.append(f"The highest density in the band is {peaks[highest]:.3f} aF/rtHz ({highest}), "
+                         f"{relation} the specification's {limit:g} aF/rtHz.")
+    if not failures and len(spectra) == len(CORNERS):
+        sentences.insert(0, f"{', '.join(CORNERS)} ran.")
+    return " ".join(sentences), not failures and not apart
+
+
+def plot_noise_spectrum(path, spectra, limit):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(5.5, 3.65), dpi=110)
+    axis.grid(True, which="both", alpha=0.3)
+    for corner, spectrum in spectra.items():
+        axis.semilogx(spectrum["frequency"], spectrum["input"] * 1e18, label=corner)
+    axis.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"limit, {limit:g} aF/rtHz")
+    axis.set_ylim(0, limit * 1.15)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (aF/rtHz)")
+    axis.set_title("folded noise estimate, noise bench, cap_array extracted", fontsize=9)
+    axis.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def write_noise_record(folder, limits, command, records, plots):
+    """The folded noise spectrum record of the runs of make record-noise; returns the exit status."""
+    limit = noise_limit(limits)
+    spectra, failures, runs = {}, [], []
+    for corner in CORNERS:
+        run = noise_run_folder(folder, corner)
+        runs.append(run)
+        status = run_status(os.path.join(folder, f"{corner}.status"))
+        if status != 0:
+            reason = "left no exit status" if status is None else f"exited with status {status}"
+            failures.append(f"{corner} (signoff sim {reason}, see {os.path.join(folder, corner + '.log')})")
+        try:
+            kelvin, fs = corner_conditions(limits, corner)
+            spectra[corner] = corner_noise(run, kelvin, fs)
+        except (OSError, KeyError, ValueError) as error:
+            failures.append(f"{corner} ({error})")
+
+    # rows
+    rows, summary = [], []
+    for corner, spectrum in spectra.items():
+        for frequency, output, referred in zip(spectrum["frequency"], spectrum["output"], spectrum["input"]):
+            rows.append([corner, f"{frequency:.6g}", f"{math.sqrt(output) * 1e6:.5g}", f"{referred * 1e18:.5g}"])
+        peak = int(np.argmax(spectrum["input"]))
+        summary += [["input density at 100 Hz, spectrum", corner, f"{spectrum['at_100'] * 1e18:.4f}", "aF/rtHz"],
+                    ["input_noise_af_rthz, bench figure", corner, f"{spectrum['bench']:.4f}", "aF/rtHz"],
+                    ["spectrum at 100 Hz against bench figure", corner,
+                     f"{(spectrum['at_100'] * 1e18 / spectrum['bench'] - 1) * 100:+.2f}", "%"],
+                    ["highest input density in the band", corner, f"{spectrum['input'][peak] * 1e18:.4f}",
+                     "aF/rtHz"],
+                    ["frequency of the highest density", corner, f"{spectrum['frequency'][peak]:.6g}", "Hz"]]
+
+    # record files
+    status, held = noise_status(spectra, failures, limit)
+    date = run_dates(runs)
+    os.makedirs(records, exist_ok=True)
+    write_record(os.path.join(records, "noise_spectrum.csv"), "noise_spectrum", command, date, NOISE_SOURCE,
+                 status, ["corner", "frequency_hz", "output_uv_rthz", "input_af_rthz"], rows)
+    write_record(os.path.join(records, "noise_spectrum.summary.csv"), "noise_spectrum", command, date,
+                 NOISE_SOURCE, status, ["quantity", "where", "value", "unit"], summary)
+    if spectra:
+        os.makedirs(plots, exist_ok=True)
+        plot_noise_spectrum(os.path.join(plots, "noise_spectrum.png"), spectra, limit)
+    print(f"noise_spectrum: {status}")
+    return 0 if held else 1
+
+
+def noise_command(args):
+    try:
+        return write_noise_record(args.folder, args.limits, args.command, args.records, args.plots)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"noise_spectrum: {error}")
+
+
+def add_noise_command(commands):
+    parser = commands.add_parser("noise", help="folded noise spectrum from the runs of make record-noise")
+    parser.add_argument("folder", help="one signoff sim folder per corner, with its .status file beside it")
+    parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "dowsecv.limits.toml"))
+    parser.add_argument("--command", default="make record-noise")
+    parser.add_argument("--records", default=os.path.join(ROOT, "doc", "records"))
+    parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
+    parser.set_defaults(run=noise_command)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="records made outside CI")
+    commands = parser.add_subparsers(dest="record", required=True)
+    add_noise_command(commands)
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
