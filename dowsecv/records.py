@@ -295,7 +295,7 @@ def plot_noise_spectrum(path, spectra, limit):
     axis.set_ylim(0, limit * 1.15)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (aF/rtHz)")
-    axis.set_title("folded noise estimate, noise bench, cap_array extracted", fontsize=9)
+    axis.set_title("folded noise estimate, make record-noise, schematic blocks, cap_array extracted", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     fig.savefig(path)
@@ -325,8 +325,8 @@ def write_noise_record(folder, limits, command, records, plots):
         for frequency, output, referred in zip(spectrum["frequency"], spectrum["output"], spectrum["input"]):
             rows.append([corner, f"{frequency:.6g}", f"{math.sqrt(output) * 1e6:.5g}", f"{referred * 1e18:.5g}"])
         peak = int(np.argmax(spectrum["input"]))
-        summary += [["input density at 100 Hz, spectrum", corner, f"{spectrum['at_100'] * 1e18:.4f}", "aF/rtHz"],
-                    ["input_noise_af_rthz, bench figure", corner, f"{spectrum['bench']:.4f}", "aF/rtHz"],
+        summary += [["input density at 100 Hz from the spectrum", corner, f"{spectrum['at_100'] * 1e18:.4f}", "aF/rtHz"],
+                    ["bench figure input_noise_af_rthz", corner, f"{spectrum['bench']:.4f}", "aF/rtHz"],
                     ["spectrum at 100 Hz against bench figure", corner,
                      f"{(spectrum['at_100'] * 1e18 / spectrum['bench'] - 1) * 100:+.2f}", "%"],
                     ["highest input density in the band", corner, f"{spectrum['input'][peak] * 1e18:.4f}",
