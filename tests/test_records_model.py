@@ -83,7 +83,7 @@ def test_failed_parameter_run_is_refused(tmp_path):
         records.Point(str(tmp_path), "tt", str(tmp_path / "scratch"))
     (tmp_path / "ss.run").write_text("command: signoff sim\n")
     with pytest.raises(SimulationError, match="no exit"):
-        records.run_status(str(tmp_path / "ss"))
+        records.parameter_run_status(str(tmp_path / "ss"))
 
 
 def test_failed_record_is_written_as_a_failure(tmp_path):
