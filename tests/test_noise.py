@@ -30,7 +30,7 @@ def test_folded_density_adds_kt_over_c():
     frequency = np.geomspace(LOW, HIGH, 41)
     quiet = np.full_like(frequency, 1e-40)
     density = noise.folded_density(frequency, quiet, 0.84, 62.5e3, DT, 300.0, 19e-12, 2e-12)
-    assert density == pytest.approx((2 / 62.5e3) * noise.BOLTZMANN * 300.0 / 2e-12, rel=1e-6)
+    assert density == pytest.approx((2 / 62.5e3) * noise.BOLTZMANN * 300.0 / 2e-12, rel=1e-6, abs=0)
 
 
 def test_adc_capacitance_above_island_fails():
@@ -56,7 +56,7 @@ def test_negative_switch_term_replaced():
     transfer = np.full(5, 1e6)
     total, replaced, missing, strays = noise.spectrum(vectors, {"xdut.xs": (transfer, 1e-3)}, 300.0)
     assert replaced == ["xdut.xs"] and missing == [] and strays == []
-    assert total == pytest.approx(2e-15 + 4 * noise.BOLTZMANN * 300.0 * 1e-3 * 1e6)
+    assert total == pytest.approx(2e-15 + 4 * noise.BOLTZMANN * 300.0 * 1e-3 * 1e6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("value", [-3e-16, float("nan")])
@@ -69,7 +69,7 @@ def test_large_unlisted_negative_or_nan_fails(value):
 def test_small_stray_taken_at_magnitude():
     vectors = vectors_with({"onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id": 1e-15, SWITCH: -2e-18})
     total, replaced, missing, strays = noise.spectrum(vectors, {}, 300.0)
-    assert total == pytest.approx(1.002e-15)
+    assert total == pytest.approx(1.002e-15, rel=1e-9, abs=0)
     assert strays == ["xdut.xs"]
 
 
@@ -84,7 +84,7 @@ def test_device_sums_are_not_counted_twice():
                             "onoise.m.xa.msky130_fd_pr__nfet_g5v0d10v5.1overf": 1e-15,
                             "onoise_r.xr.rbody": 5.0, "onoise_r.xr.rbody_thermal": 4e-16})
     total, _, _, _ = noise.spectrum(vectors, {}, 300.0)
-    assert total == pytest.approx(3.4e-15)
+    assert total == pytest.approx(3.4e-15, rel=1e-9, abs=0)
 
 
 def test_band_not_covered():
