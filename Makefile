@@ -46,8 +46,8 @@ signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; exit $$status
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; \
+	else echo "signoff/pending: nothing is open"; fi
 
 # signoff's verdict stays the last line of the output
 test: pytest model-test pending signoff
@@ -138,15 +138,14 @@ $(RECORD_RUNS)/%.run: $(RECORD_INPUTS)
 
 record-linearity: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,tt ss_cold ff_hot ss_cold_trim ff_hot_trim))
 	$(PYTHON) -m dowsecv.records linearity --runs $(RECORD_RUNS)
-	$(PYTHON) -m dowsecv.records plots
 
 record-frequency: $(RECORD_RUNS)/tt.run
 	$(PYTHON) -m dowsecv.records frequency --runs $(RECORD_RUNS)
-	$(PYTHON) -m dowsecv.records plots
+	$(PYTHON) -m dowsecv.records plots frequency
 
 record-drift: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,$(DRIFT_POINTS)))
 	$(PYTHON) -m dowsecv.records drift --runs $(RECORD_RUNS)
-	$(PYTHON) -m dowsecv.records plots
+	$(PYTHON) -m dowsecv.records plots drift
 
 # folded noise spectrum at the three corners, outside CI
 NOISE_RECORD_CORNERS := tt ss_cold ff_hot

@@ -292,3 +292,42 @@ MIM top plate counted twice
    extraction then gives 24 fF from mass to ota_out, of which about 12 fF is the residue of the
    strip, 0.3 % of C_f. The offset units keep their full contact, because the metal 4 column that
    joins their top plates covers them anyway.
+
+Real-number model
+-----------------
+
+The notes below come from the model bench (``signoff sim signoff/dowsecv.toml model``) and from
+``make model-test``.
+
+The model read 0.4 % low
+   With every block figure in place the model gave 490.3 mV/pF at code 16 and tt against the
+   function bench's 492.3. The OTA's swing matched (V2 - V1) / dC to 0.002 %, and the hold node
+   matched k to 0.03 %, but the ADC's capacitor moved by another 4.3 mV after +0.64 V and by 0.5 mV
+   after -0.34 V when its track switch opened. The switch's channel charge depends on the level it
+   releases, so the ADC keeps about 1.004 of the held swing. The sample-and-hold's block deck now
+   releases the ADC at two levels with the benches' own edge and gives adc_capture_gain, and the
+   model applies it. The agreement went from 0.4 % to 0.003 % at tt.
+
+A negative phase delay
+   Read from the clk pin at vdd/2, the reset opened 0.09 ns before the clock edge at tt, because
+   the clock buffer trips before the pin reaches mid-swing. The model refuses a negative delay.
+   The delays are now read from the instant the bench clock's source starts to move, which is
+   also the time base of the ADC's switches.
+
+Floating sensor nodes in a block deck
+   The OTA and sample-and-hold decks include the benches' environment for vcom, ibias and the
+   ADC, which also brings the sensor's capacitors with no DC path. The operating point failed,
+   ngspice fell back to a transient one, and the OTA sat at 4.98 V with an open-loop gain of
+   5e-8. Bench resistors now give the sensor's nodes a level, and the OTA deck stops when its
+   output sits more than 0.2 V from vcom.
+
+Wire loads typed twice
+   k depends on the 100 fF estimated on out (0.5 %), so a block deck without the top level's wire
+   loads would misread it. The loads are now parameters in cells/dowsecv.spice that the top level
+   and the block decks share.
+
+Icarus 13
+   Icarus has no associative arrays, takes no unpacked arrays as task or function arguments or as
+   parameters, picks the wrong branch of a case statement on strings, and returns 1 from
+   $isunknown on a concatenation of wires. The model reads its parameters into a fixed array
+   indexed by a shared name list and compares strings with if statements.

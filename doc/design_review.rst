@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by readers who had no part i
 worked from the specification, the plan and the locked limits alone. Each finding below came with a
 concrete failing case. The table keeps the case, its severity, the fix that was taken into the
 plan and the circuit, and the test or run that now covers it. A second reading of the plan added
-case 8, and a reading of the first cut's netlists and waveforms added cases 9 to 15.
+case 8, a reading of the first cut's netlists and waveforms added cases 9 to 15, and the work on
+the real-number model, its records and the trim's reliability added cases 16 to 22.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +142,62 @@ case 8, and a reading of the first cut's netlists and waveforms added cases 9 to
      - ``transfer`` prints ``gain_code_fraction`` at every corner and crossing;
        ``tests/test_trim.py`` for the window check; with the extracted array the codes are
        0.61 at ss_cold and 30.28 at ff_hot
+   * - 16
+     - The gain decoder with its bits reversed (gain[4] on the one-step plate) passes LVS when the
+       schematic carries the same slip, and codes 0 and 31 read the same either way, so the
+       model's comparison at those codes cannot see it. Code 16 then switches one step, C_f falls
+       by about 0.5 pF and the untrimmed sensitivity rises by about 14 %.
+     - blocks function_typical
+     - The model takes C_f per code from the array's own simulation, and a project row holds the
+       model's sensitivity at code 16 to the window of function_typical.
+     - faults ``gain_decoder_reversed`` (function_typical, 560.2 mV/pF at tt) and
+       ``gain_decoder_reversed_model`` (model_mid_scale)
+   * - 17
+     - The ADC's track switch keeps a level-dependent share of its channel charge, so the bench's
+       ADC captures about 1.004 of the held swing at tt. A model built from k alone read 0.4 %
+       low, a third of the 1.5 % agreement window, and the share moves with the corner.
+     - degrades margin
+     - The sample-and-hold's block deck releases the ADC at two island levels with the benches'
+       own edge and gives adc_capture_gain, which the model applies.
+     - ``model`` bench at every corner; ``tests/test_model_bench.py`` and
+       ``tests/test_model.py`` (capture gain known answer)
+   * - 18
+     - Read from the clk pin at vdd/2, the reset opens 0.09 ns before the clock edge at tt, and
+       the model refuses a negative delay, so the model bench stopped at tt.
+     - blocks model_agreement
+     - Phase delays are read from the start of each bench clock edge, the time base of the ADC's
+       switches too.
+     - ``model`` bench at tt; ``tests/test_model_bench.py`` for a delay outside the half period
+   * - 19
+     - A block deck that brings the benches' sensor without its amplifier leaves the sensor's
+       nodes floating. The operating point falls back to a transient one and the OTA deck read an
+       open-loop gain of 5e-8 with the output at 4.98 V.
+     - blocks model_agreement (falsely)
+     - Bench resistors give the unused sensor nodes a level, and the OTA deck stops when its
+       output sits more than 0.2 V from vcom.
+     - ``tests/test_model_bench.py`` (an OTA at a rail fails)
+   * - 20
+     - The estimated wire loads were typed in the top level only. A block deck without the 100 fF
+       on out misreads k by 0.5 %.
+     - degrades margin
+     - The loads are parameters of cells/dowsecv.spice, shared by the top level and the block
+       decks.
+     - ``model`` bench (k_sample_hold against the capacitances)
+   * - 21
+     - signoff shows a command bench's output only when it ends, so a trim of about three minutes
+       showed nothing until its figures. An imbalance beyond the offset range was trimmed to the
+       full code without a word, and an ngspice that died between two batches ended the trim
+       with a traceback on a broken pipe.
+     - degrades usability
+     - The trim writes one progress line per point to its run folder, which ``make trim``
+       follows. A code outside the array is refused before any simulation, an imbalance beyond
+       the range stops the trim with the best code and its residual, and the session stops with
+       the simulator's exit status.
+     - ``tests/test_trim.py`` and ``tests/test_trim_bench.py`` (synthetic transfers, an ngspice
+       stand-in that dies in its fourth transient)
+   * - 22
+     - Four noise tests compared densities of 1e-15 V^2/Hz with pytest's default absolute
+       tolerance of 1e-12, so they passed whatever the value.
+     - hides faults
+     - Those comparisons use a relative tolerance only.
+     - ``tests/test_noise.py``

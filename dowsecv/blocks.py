@@ -106,7 +106,15 @@ def sample_hold(session):
 
 
 def ota(session):
-    """Open-loop gain at 0.1 Hz, unity-gain frequency and input capacitance."""
+    """Open-loop gain at 0.1 Hz, unity-gain frequency and input capacitance.
+
+    A failed operating point falls back to a transient one that can leave the output at a rail,
+    where every figure would be meaningless, so the output's level is checked first.
+    """
+    level = session.values(["op", "let level = v(drive) - v(vcom)", "echo ota_level = $&level", "destroy all"],
+                           ["ota_level"])["ota_level"]
+    if abs(level) > 0.2:
+        raise SimulationError(f"the ota output sits {level:.3g} V from vcom in its open-loop bench")
     lines = session.run(["ac dec 20 0.1 1g",
                          "let gain = abs(v(drive)/v(inn))",
                          "let a0 = gain[0]",

@@ -276,7 +276,7 @@ def frequency_response(runs, scratch, corner="tt"):
         summary += [["gain against DC", where, f"{responses[frequency]:.5f}", ""],
                     ["loss, two-sample average", where, f"{average * 100:.4f}", "%"],
                     ["loss, sample memory", where, f"{memory * 100:.2e}", "%"],
-                    ["loss, rest", where, f"{(loss - average - memory) * 100:.4f}", "%"]]
+                    ["loss, rest", where, f"{(loss - average - memory) * 100:.1e}", "%"]]
     summary.append(["sample memory share", corner, f"{share:.2e}", ""])
     top = max(FREQUENCIES)
     summary.append(["gain against DC", f"{top / 1e3:g} kHz", f"{responses[top]:.4f}", ""])
@@ -557,12 +557,13 @@ def read_record(path):
     return meta, list(csv.DictReader(lines))
 
 
-def plot_records(records, plots):
+def plot_records(records, plots, names=("frequency", "drift")):
+    """Plots of the frequency and drift records; a record with no rows has failed and is not drawn."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    meta, rows = read_record(os.path.join(records, "frequency.csv"))
+    meta, rows = read_record(os.path.join(records, "frequency.csv")) if "frequency" in names else ({}, [])
     if rows:
         fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(5.2, 4.2), dpi=110, sharex=True)
         frequency = [float(row["frequency_hz"]) for row in rows]
@@ -581,7 +582,7 @@ def plot_records(records, plots):
         fig.savefig(os.path.join(plots, "frequency.png"))
         plt.close(fig)
 
-    meta, rows = read_record(os.path.join(records, "drift.csv"))
+    meta, rows = read_record(os.path.join(records, "drift.csv")) if "drift" in names else ({}, [])
     if rows:
         fig, (sensitivity_axis, offset_axis) = plt.subplots(2, 1, figsize=(5.2, 4.2), dpi=110, sharex=True)
         for supply in SUPPLIES:
@@ -605,11 +606,12 @@ def plot_records(records, plots):
 
 def model_command(args):
     command = args.command or f"make record-{args.record}"
-    return 0 if write_model_record(args.record, args.runs, args.scratch, args.output, command) else 1
+    scratch = os.path.join(args.scratch, args.record)
+    return 0 if write_model_record(args.record, args.runs, scratch, args.output, command) else 1
 
 
 def plots_command(args):
-    plot_records(args.output, args.plots)
+    plot_records(args.output, args.plots, args.records)
     return 0
 
 
@@ -624,6 +626,7 @@ def add_model_commands(commands):
     command = commands.add_parser("plots", help="plots of the model records from their CSV files")
     command.add_argument("--output", default=os.path.join(ROOT, "doc", "records"))
     command.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
+    command.add_argument("records", nargs="*", choices=["frequency", "drift"], default=["frequency", "drift"])
     command.set_defaults(run=plots_command)
 
 

@@ -163,3 +163,8 @@ def test_bench_exits_non_zero_without_its_corner(tmp_path):
                              "--folder", str(tmp_path)], capture_output=True, text=True, env=environment,
                             cwd=os.path.join(os.path.dirname(__file__), os.pardir))
     assert result.returncode != 0
+
+
+def test_ota_at_a_rail_fails():
+    with pytest.raises(SimulationError, match="from vcom"):
+        blocks.ota(FakeSession(lambda name, state: 2.48 if name == "ota_level" else 1.0))

@@ -99,3 +99,32 @@ def test_failed_record_is_written_as_a_failure(tmp_path):
 def test_drift_point_names_match_the_makefile():
     assert records.drift_name(-40, 4.5) == "drift_-40_4.5"
     assert records.drift_name(27, 5.0) == "drift_27_5"
+
+
+def fake_runs(tmp_path, names):
+    """Parameter runs as the make targets leave them, each with the ideal parameter set."""
+    cases = os.path.join(os.path.dirname(__file__), "cases", "model", "ideal.parameters")
+    for name in names:
+        folder = tmp_path / name / "spec" / "parameters" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "parameters.txt").write_text(open(cases).read())
+        (folder / "header.spice").write_text("* tt\n.param fclk=62500.0\n")
+        (tmp_path / f"{name}.run").write_text("command: signoff sim\ndate: 2026-12-20T23:00:00Z\nexit: 0\n")
+    return str(tmp_path)
+
+
+def test_linearity_on_the_model_known_answer(tmp_path):
+    runs = fake_runs(tmp_path, ["tt", "ss_cold", "ff_hot", "ss_cold_trim", "ff_hot_trim"])
+    rows, summary, date, status, ok = records.linearity(runs, str(tmp_path / "scratch"))
+    values = records.read_parameters(os.path.join(runs, "tt", "spec", "parameters", "tt", "parameters.txt"))
+    found = {(quantity, where): value for quantity, where, value, _ in summary}
+    gain = int(found[("gain code", "tt")])
+    k = values["c_c"] / (values["c_c"] + values["c_px"] + values["c_h"] + values["c_adc"])
+    ideal = (values["vp"] - values["vn"]) * k / values[f"c_f{gain}"]
+    assert float(found[("sensitivity", "tt")]) == pytest.approx(ideal * 1e-9, rel=1e-5)
+    assert abs(float(found[("sensitivity", "tt")]) / 500 - 1) < 0.01
+    # 300 fF of imbalance against 20 fF units: the trim subtracts about fifteen
+    assert int(found[("offset code", "tt")]) in (-15, -14)
+    assert float(found[("nonlinearity", "tt")]) < 1e-3
+    assert ok and date == "2026-12-20T23:00:00Z"
+    assert len(rows) == 3 * len(records.LINEARITY)
