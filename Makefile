@@ -52,8 +52,10 @@ pending:
 # signoff's verdict stays the last line of the output
 test: pytest model-test pending signoff
 
+# curves of the last sign-off run, and of the records from their committed tables
 plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
+	$(PYTHON) -m dowsecv.records plots
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAKE) layout

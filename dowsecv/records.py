@@ -242,7 +242,7 @@ def linearity(runs, scratch):
         summary += [["offset code", corner, codes.offset_code, ""], ["gain code", corner, codes.gain_code, ""],
                     ["sensitivity", corner, f"{fit.sensitivity * 1e-9:.3f}", "mV/pF"],
                     ["offset", corner, f"{fit.offset * 1e3:.3f}", "mV"],
-                    ["nonlinearity", corner, f"{fit.nonlinearity * 100:.5f}", "% FS"]]
+                    ["nonlinearity", corner, f"{fit.nonlinearity * 100:.1e}", "% FS"]]
         if fit.nonlinearity > 1e-3:
             missed.append(corner)
     status = ("nonlinearity within 0.1 % of full scale at every corner" if not missed else
@@ -318,11 +318,15 @@ def drift_name(temperature, supply):
 
 RECORDS = {
     "linearity": (linearity, ["corner", "deflection_pf", "out_mv", "deviation_mv"],
-                  "linearity over +-2 pF in 0.1 pF steps, trimmed codes"),
+                  "linearity over +-2 pF in 0.1 pF steps, trimmed codes; the model is nonlinear only through "
+                  "the feedback factor's change with the plates, so the transistors' figure of the transfer "
+                  "bench is the binding one"),
     "frequency": (frequency_response, ["frequency_hz", "gain", "gain_db", "phase_deg", "two_sample_average"],
                   "response to a 1 pF sine in C_T - C_B at tt, trimmed codes"),
     "drift": (drift, ["temp_c", "vdd_v", "sensitivity_mv_per_pf", "offset_mv"],
-              "sensitivity and offset after the 27 C, 5.0 V trim, tt process"),
+              "sensitivity and offset after the 27 C, 5.0 V trim, tt process; the model has no charge "
+              "injection, so its offset is the residual of the trim's code alone and the transistors' "
+              "offset at the crossings (doc/crossings.rst) is the binding one"),
 }
 
 
@@ -557,8 +561,21 @@ def read_record(path):
     return meta, list(csv.DictReader(lines))
 
 
-def plot_records(records, plots, names=("frequency", "drift")):
-    """Plots of the frequency and drift records; a record with no rows has failed and is not drawn."""
+def plot_records(records, plots, names=("frequency", "drift", "noise")):
+    """Plots of the frequency, drift and noise records; a record with no rows has failed and is not drawn."""
+    if "noise" in names:
+        _, rows = read_record(os.path.join(records, "noise_spectrum.csv"))
+        spectra = {}
+        for row in rows:
+            spectrum = spectra.setdefault(row["corner"], {"frequency": [], "input": []})
+            spectrum["frequency"].append(float(row["frequency_hz"]))
+            spectrum["input"].append(float(row["input_af_rthz"]) * 1e-18)
+        if spectra:
+            limit = noise_limit(os.path.join(ROOT, "signoff", "dowsecv.limits.toml"))
+            plot_noise_spectrum(os.path.join(plots, "noise_spectrum.png"),
+                                {corner: {key: np.array(value) for key, value in spectrum.items()}
+                                 for corner, spectrum in spectra.items()}, limit)
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -626,7 +643,8 @@ def add_model_commands(commands):
     command = commands.add_parser("plots", help="plots of the model records from their CSV files")
     command.add_argument("--output", default=os.path.join(ROOT, "doc", "records"))
     command.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
-    command.add_argument("records", nargs="*", choices=["frequency", "drift"], default=["frequency", "drift"])
+    command.add_argument("records", nargs="*", choices=["frequency", "drift", "noise"],
+                         default=["frequency", "drift", "noise"])
     command.set_defaults(run=plots_command)
 
 
