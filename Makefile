@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout layout-plot signoff pending plots clean crossings
+.PHONY: all trim test pytest layout layout-plot signoff pending plots datasheet clean crossings
 
 all: test
 
@@ -37,6 +37,10 @@ test: pytest pending signoff
 
 plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
+
+# tables of the datasheet and the README from the last sign-off run
+datasheet:
+	$(PYTHON) -m dowsecv.datasheet
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAKE) layout

@@ -1,0 +1,5 @@
+phases: timers of the phase generator
+.include ../cells/macro.spice
+vsupply vdd 0 {vdd}
+xdut vdd 0 in out code macro
+.end

@@ -1,0 +1,31 @@
+macro datasheet
+===============
+
+The macro reads a capacitance.
+
+Timing
+------
+
+.. begin generated: timing
+old timing figures
+.. end generated: timing
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from one sign-off run.
+
+.. begin generated: electrical
+old electrical figures
+.. end generated: electrical
+
+Records
+-------
+
+.. begin generated: records
+.. end generated: records
+
+Layout
+------
+
+The array is drawn in Magic.

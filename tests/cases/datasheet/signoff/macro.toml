@@ -1,0 +1,51 @@
+include = "signoff/macro.limits.toml"
+
+[library]
+cells = ["amp", "cap_array"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "cap_array"
+layout = "build/layout/cap_array.gds"
+
+[[bench]]
+name = "function"
+deck = "benches/function.sp"
+
+[[bench]]
+name = "loop"
+cell = ["amp"]
+command = "python3 -m loop"
+
+[[bench]]
+name = "dnl"
+deck = "benches/dnl.sp"
+
+[[bench]]
+name = "phases"
+deck = "benches/phases.sp"
+
+[[spec]]
+name = "t_settle"
+figure = "phases.t_settle_us"
+min = 1.5
+max = 2.5
+unit = "us"
+about = "clk falling to clamp opening"
+
+[[spec]]
+name = "t_settle_crossings"
+figure = "phases.t_settle_us"
+min = 1.5
+max = 2.5
+unit = "us"
+at = {vdd = [4.5, 5.5], temp = [-40, 125]}
+about = "clk falling to clamp opening at the supply and temperature crossings"
+
+[[spec]]
+name = "reversed_code"
+figure = "function.offset_code"
+min = 1
+corners = ["tt"]
+reason = "the trim conditions are those of tt"
+about = "offset code chosen when c_bot exceeds c_top"

@@ -1,0 +1,13 @@
+# macro
+
+The macro reads a capacitance.
+
+## Results
+
+<!-- begin generated: results -->
+| old | table |
+<!-- end generated: results -->
+
+## Use
+
+Run `make test`.
