@@ -122,6 +122,9 @@ def read_configuration(path):
         for spec in data.get("spec", []):
             if "name" not in spec or "figure" not in spec:
                 raise ValueError(f"{part}: a row without a name or a figure")
+            if spec.get("statistic"):
+                raise ValueError(f"{part}: row {spec['name']} is judged by its {spec['statistic']}, "
+                                 "which the datasheet does not give")
             if spec["name"] in rows:
                 raise ValueError(f"{part}: row {spec['name']} is given twice")
             rows[spec["name"]] = spec
@@ -356,7 +359,7 @@ def worst(row):
 def margin(row, value):
     """Share of the window left: of the limit for a one-sided row, of the half-window for a two-sided one."""
     if row.low is not None and row.high is not None:
-        return room(row, value) / ((row.high - row.low) / 2)
+        return room(row, value) / ((row.high - row.low) / 2) if row.high > row.low else None
     limit = row.high if row.high is not None else row.low
     if not limit:
         return None
@@ -431,7 +434,7 @@ def worst_cells(row, corners):
 
 
 def open_rows(rows):
-    return [row for row in rows if not row.values]
+    return [row for row in rows if row.pending]
 
 
 # blocks

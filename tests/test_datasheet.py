@@ -207,9 +207,17 @@ def test_source(project):
     assert {line.name: line.source for line in sheet.rows}["trim_dnl"] == "schematic, array extracted"
 
 
-def test_pending_row_without_value(project):
+def test_pending_rows(project):
     edit("signoff/pending", "macro:spec:model_agreement", "macro:spec:model_*")
     assert "- model_agreement: the real-number model" in render()["README.md"]
+
+    # a pending row with a value keeps its figures and is listed as open
+    with open("signoff/pending", "a") as handle:
+        handle.write("macro:spec:pm  the loop is compensated again\n")
+    results = block(render()["README.md"], "results", "md")
+    assert markdown_row("pm", "at least 50 deg", "76.76", "83.54", "70.17", "70.17 (ff_hot)", "40 %",
+                        "schematic") in results
+    assert "- pm: the loop is compensated again" in results
 
 
 def test_missing_values(project):
@@ -285,4 +293,10 @@ def test_markers(project, path, old, new, message):
 def test_garbled_record(project, old, new, message):
     edit(RECORD, old, new)
     with pytest.raises(ValueError, match=message):
+        render()
+
+
+def test_statistic_row(project):
+    edit("signoff/macro.limits.toml", "samples = 3\n", "samples = 3\nstatistic = \"3sigma\"\n")
+    with pytest.raises(ValueError, match="trim_dnl is judged by its 3sigma"):
         render()
