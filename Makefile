@@ -76,7 +76,7 @@ CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENC
 CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN)) \
 	$(filter-out %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN))
 CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice benches/*) \
-	$(filter-out dowsecv/crossings.py dowsecv/plots.py,$(wildcard dowsecv/*.py))
+	$(filter-out dowsecv/crossings.py dowsecv/plots.py dowsecv/datasheet.py,$(wildcard dowsecv/*.py))
 crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \
 	--out build/crossings/$* -j $(SIM_JOBS))
 
