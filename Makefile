@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout layout-plot signoff pending plots clean crossings model-test
+.PHONY: all trim test pytest layout layout-plot signoff pending plots datasheet clean crossings model-test
 
 all: test
 
@@ -57,6 +57,10 @@ plots: layout-plot
 	$(PYTHON) -m dowsecv.plots build/signoff/dowsecv doc/plots
 	$(PYTHON) -m dowsecv.records plots
 
+# tables of the datasheet and the README from the last sign-off run
+datasheet:
+	$(PYTHON) -m dowsecv.datasheet
+
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAKE) layout
 
@@ -91,7 +95,7 @@ CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENC
 CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN)) \
 	$(filter-out %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN))
 CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice benches/*) \
-	$(filter-out dowsecv/crossings.py dowsecv/plots.py,$(wildcard dowsecv/*.py))
+	$(filter-out dowsecv/crossings.py dowsecv/plots.py dowsecv/datasheet.py,$(wildcard dowsecv/*.py))
 crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \
 	--out build/crossings/$* -j $(SIM_JOBS))
 
