@@ -115,8 +115,18 @@ stretch row (offset_stretch) at ff with 4.5 V, at both ends of the temperature r
 The drawn array passes `signoff run signoff/cap_array.toml`: DRC clean in KLayout and Magic, LVS
 matched, and array_trim_dnl met over 20 mismatch samples on the extraction, with the area reported
 as array_area. The planted faults are caught: the Miller capacitor cut to a tenth fails
-pm_reset, a hold decoded as in the first cut fails the memory row, and a missing via on one
-offset unit fails LVS and array_trim_dnl.
+pm_reset, a hold decoded as in the first cut fails the memory row, a missing via on one
+offset unit fails LVS and array_trim_dnl, and a gain decoder with its bits reversed (in the
+schematic and the layout alike, so LVS still matches) fails function_typical and moves the
+model's sensitivity at code 16 out of model_mid_scale.
+
+The real-number SystemVerilog model in model/ (doc/model.rst) takes every parameter from block
+simulations that the model bench makes at the same corner, and is compared with a transistor
+transient of the whole macro at gain codes 0 and 31 (model_agreement). The macro has no
+synthesised logic: the phase generator is transistor logic on the single 5 V supply, and its
+planted fault is the hold decode. Records too long for CI (linearity, frequency response, drift
+after the trim, folded noise spectrum) are in doc/records with the date and command of their runs,
+and are summarised in doc/datasheet.rst.
 
 ## Use
 
@@ -125,25 +135,24 @@ numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off comma
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list, signoff/pending, which says why each item is open.
 
-Trim the macro at the typical corner and print its figures:
+Trim the macro at the typical corner and print its figures (one progress line for each simulated
+point while it runs, then signoff's summary, which is kept in build/trim.log):
 
     python3 -m pip install -r requirements.txt && make trim
 
-Run the tests (pytest, the pending list, the drawn array, then `signoff run` on every
-configuration in signoff/):
+Run the tests (pytest, the model's known answers, the pending list, the drawn array, then
+`signoff run` on every configuration in signoff/):
 
     python3 -m pip install -r requirements.txt && make test
-
-Run the known answers of the real-number model (doc/model.rst):
-
-    make model-test
 
 `make layout` writes build/layout/cap_array.gds from layout/cap_array.tcl, `make plots` renders
 the datasheet's curves from the last sign-off run, `make datasheet` rewrites the tables of
 doc/datasheet.rst and of this README between their generated markers from the last sign-off run
-in build/signoff, and `make -j 8 crossings` runs every block's
-bench and the transfer bench at the ten crossings (about 8 minutes on 8 cores, outside CI) and
-writes doc/crossings.rst.
+in build/signoff, `make model-test` runs the model's self-checking testbench, and
+`make -j 8 crossings` runs every block's bench and the transfer bench at the ten crossings (about
+8 minutes on 8 cores, outside CI) and writes doc/crossings.rst. `make -j 8 records` runs the model's
+parameter simulations at 29 points and the noise bench at three corners, then writes the four
+records in doc/records and their plots (about 10 minutes on 8 cores, outside CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
 cores a whole run took 606 s: about 75 s for the drawn array's configuration (DRC, LVS, extraction,
