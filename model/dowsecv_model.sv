@@ -27,20 +27,13 @@ module dowsecv_model #(
     real value;
     string missing;
 
-    if (!$value$plusargs({PLUSARG, "=%s"}, file))
-      $fatal(1, "no parameter file, +%s=FILE is missing", PLUSARG);
-    fd = $fopen(file, "r");
-    if (fd == 0)
-      $fatal(1, "cannot open parameter file %s", file);
+    file = named_file(PLUSARG, "parameter");
+    fd = opened(file, "parameter");
 
     line_number = 0;
     while ($fgets(line, fd) > 0) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = without_comment(line);
       name = "";
       status = $sscanf(line, "%s %g %s", name, value, extra);
       if (status <= 0 || name == "")

@@ -31,20 +31,13 @@ module run;
     real first, second;
     bit seen [7];
 
-    if (!$value$plusargs("stimulus=%s", file))
-      $fatal(1, "no stimulus file, +stimulus=FILE is missing");
-    fd = $fopen(file, "r");
-    if (fd == 0)
-      $fatal(1, "cannot open stimulus file %s", file);
+    file = dowsecv_parameters::named_file("stimulus", "stimulus");
+    fd = dowsecv_parameters::opened(file, "stimulus");
 
     line_number = 0;
     while ($fgets(line, fd) > 0) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = dowsecv_parameters::without_comment(line);
       word = "";
       status = $sscanf(line, "%s %g %g %s", word, first, second, extra);
       if (status <= 0 || word == "")
