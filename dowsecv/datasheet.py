@@ -15,6 +15,7 @@ from datetime import datetime, timezone
 from .crossings import list_table, read_values
 
 RECORD_KEYS = ("record", "command", "date", "source", "status")
+RECORD_OPTIONAL = ("basis",)
 RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
 SHORT_NAMES = {"cap_array": "array"}
@@ -537,7 +538,7 @@ def read_record(path):
         if not line.startswith("#"):
             break
         key, colon, value = line[1:].strip().partition(": ")
-        if not colon or key not in RECORD_KEYS or key in fields or not value.strip():
+        if not colon or key not in RECORD_KEYS + RECORD_OPTIONAL or key in fields or not value.strip():
             raise ValueError(f"{path}:{number}: garbled comment line")
         fields[key] = value.strip()
     else:
@@ -550,10 +551,11 @@ def read_record(path):
         raise ValueError(f"{path}: record {fields['record']} in a file named for {name}")
     if fields["source"] not in SOURCES:
         raise ValueError(f"{path}: source {fields['source']} is none of {', '.join(SOURCES)}")
-    try:
-        datetime.strptime(fields["date"], "%Y-%m-%dT%H:%M:%SZ" if "T" in fields["date"] else "%Y-%m-%d")
-    except ValueError:
-        raise ValueError(f"{path}: date {fields['date']} is not readable") from None
+    for date in fields["date"].split(" to "):
+        try:
+            datetime.strptime(date, "%Y-%m-%dT%H:%M:%SZ" if "T" in date else "%Y-%m-%d")
+        except ValueError:
+            raise ValueError(f"{path}: date {fields['date']} is not readable") from None
 
     table = list(csv.reader(lines[number - 1:]))
     if not table or table[0] != RECORD_HEADER:
@@ -584,7 +586,10 @@ def records_block(folder):
     for fields, quantities in records:
         out += [f".. rubric:: {fields['record']}", "",
                 f":Command: ``{fields['command']}``", f":Date: {fields['date']}",
-                f":Source: {fields['source']}", f":Status: {fields['status']}", ""]
+                f":Source: {fields['source']}"]
+        if "basis" in fields:
+            out.append(f":Basis: {fields['basis']}")
+        out += [f":Status: {fields['status']}", ""]
         out += list_table(["Quantity", "Where", "Value", "Unit"],
                           [[quantity, where, number(value), unit] for quantity, where, value, unit in quantities])
     return out

@@ -162,9 +162,11 @@ def folded_spectrum(frequency, psd, k, fs, dt, kelvin, c_island, c_adc, outputs,
 
 
 def write_record(path, name, command, date, source, status, header, rows):
+    """source is (the datasheet's source class, how the figures were made)."""
+    kind, basis = source
     with open(path, "w", newline="") as handle:
-        for key, value in (("record", name), ("command", command), ("date", date), ("source", source),
-                           ("status", status)):
+        for key, value in (("record", name), ("command", command), ("date", date), ("source", kind),
+                           ("basis", basis), ("status", status)):
             handle.write(f"# {key}: {value}\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(header)
@@ -334,7 +336,7 @@ def write_model_record(name, runs, scratch, output, command):
     """Run one model record and write its data and summary; a failed record is written as one."""
     function, header, title = RECORDS[name]
     os.makedirs(output, exist_ok=True)
-    source = f"{title}; {MODEL_SOURCE}"
+    source = ("model", f"{title}; {MODEL_SOURCE}")
     try:
         rows, summary, date, status, ok = function(runs, scratch)
     except (OSError, SimulationError, ValueError) as error:
@@ -353,7 +355,8 @@ def write_model_record(name, runs, scratch, output, command):
     return ok
 
 
-NOISE_SOURCE = ("noise bench .noise at each corner (schematic blocks, cap_array extracted), CDS weighting and "
+NOISE_SOURCE = ("schematic, array extracted",
+                "noise bench .noise at each corner (schematic blocks, cap_array extracted), CDS weighting and "
                 "folding; an estimate, because ngspice has no periodic noise analysis")
 NOISE_FIGURE = "noise.input_noise_af_rthz"
 NOISE_AGREEMENT = 0.03
@@ -628,7 +631,10 @@ def model_command(args):
 
 
 def plots_command(args):
-    plot_records(args.output, args.plots, args.records)
+    unknown = sorted(set(args.records) - {"frequency", "drift", "noise"})
+    if unknown:
+        raise SystemExit(f"records plots: no record {', '.join(unknown)}")
+    plot_records(args.output, args.plots, args.records or ("frequency", "drift", "noise"))
     return 0
 
 
@@ -643,8 +649,7 @@ def add_model_commands(commands):
     command = commands.add_parser("plots", help="plots of the model records from their CSV files")
     command.add_argument("--output", default=os.path.join(ROOT, "doc", "records"))
     command.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
-    command.add_argument("records", nargs="*", choices=["frequency", "drift", "noise"],
-                         default=["frequency", "drift", "noise"])
+    command.add_argument("records", nargs="*", help="frequency, drift or noise; every one when none is named")
     command.set_defaults(run=plots_command)
 
 

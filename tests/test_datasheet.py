@@ -116,6 +116,12 @@ def test_records(project):
            ":Status: met at every corner" in records
     assert list_row("sensitivity", "tt", "499.9", "mV/pF") in records
 
+    edit(RECORD, "# source: model\n", "# source: model\n# basis: the model on block parameters\n")
+    edit(RECORD, "# date: 2026-12-21T09:30:00Z", "# date: 2026-12-21T09:30:00Z to 2026-12-21T09:41:00Z")
+    records = block(render()["doc/datasheet.rst"], "records")
+    assert ":Source: model\n:Basis: the model on block parameters\n:Status:" in records
+    assert ":Date: 2026-12-21T09:30:00Z to 2026-12-21T09:41:00Z" in records
+
     os.remove(RECORD)
     records = block(render()["doc/datasheet.rst"], "records")
     assert "holds no record yet" in records
@@ -282,6 +288,8 @@ def test_markers(project, path, old, new, message):
     ("# status: met at every corner\n", "", "no status"),
     ("# date: 2026-12-21T09:30:00Z", "# date: Monday", "date Monday"),
     ("# source: model", "# source: bench", "source bench"),
+    ("# date: 2026-12-21T09:30:00Z", "# date: 2026-12-21T09:30:00Z to later", "not readable"),
+    ("# source: model\n", "# source: model\n# basis: \n", "garbled comment line"),
     ("# record: ladder_full", "# record: ladder", "record ladder in a file named for ladder_full"),
     ("# command: make record-ladder", "# command make record-ladder", ":2: garbled comment line"),
     ("quantity,where,value,unit", "quantity,value,unit", "header"),
