@@ -294,6 +294,7 @@ def drift(runs, scratch):
     reference = Point(runs, drift_name(27, 5.0), scratch)
     codes = model_trim(reference)
     rows, dates, sensitivities, offsets = [], [], [], []
+    reference_sensitivity, reference_offset = reference.model.sensitivity(codes.gain_code, codes.offset_code)
     for supply in SUPPLIES:
         for temperature in TEMPERATURES:
             point = reference if (temperature, supply) == (27, 5.0) else \
@@ -307,7 +308,11 @@ def drift(runs, scratch):
                ["sensitivity, least", "-40 to 125 C, 4.5 to 5.5 V", f"{min(sensitivities) * 1e-9:.3f}", "mV/pF"],
                ["sensitivity, greatest", "-40 to 125 C, 4.5 to 5.5 V", f"{max(sensitivities) * 1e-9:.3f}", "mV/pF"],
                ["offset, least", "-40 to 125 C, 4.5 to 5.5 V", f"{min(offsets) * 1e3:.3f}", "mV"],
-               ["offset, greatest", "-40 to 125 C, 4.5 to 5.5 V", f"{max(offsets) * 1e3:.3f}", "mV"]]
+               ["offset, greatest", "-40 to 125 C, 4.5 to 5.5 V", f"{max(offsets) * 1e3:.3f}", "mV"],
+               ["sensitivity change from 27 C, 5.0 V, largest", "-40 to 125 C, 4.5 to 5.5 V",
+                f"{max(abs(value / reference_sensitivity - 1) for value in sensitivities) * 100:.2e}", "%"],
+               ["offset change from 27 C, 5.0 V, largest", "-40 to 125 C, 4.5 to 5.5 V",
+                f"{max(abs(value - reference_offset) for value in offsets) * 1e3:.2e}", "mV"]]
     ok = all(abs(value / 0.5e12 - 1) <= 0.01 for value in sensitivities) and all(abs(value) <= 15e-3 for value in offsets)
     status = ("sensitivity within 500 mV/pF +-1 % and offset within +-15 mV at every point" if ok else
               "sensitivity or offset outside the specification's window at some point")
