@@ -337,7 +337,7 @@ Phase edges on a 20 ns step
    edits that change no device (the wire loads written as parameters, the ADC's edge as a
    parameter) moved the gaps read at tt from 38.7 to 40.4 ns to 36.3 to 39.6 ns, because the
    crossings are interpolated on a time grid that any edit shifts. A 1 ns step reads 39.2 to
-   40.7 ns on the same netlist and a 5 ns step 38.0 to 38.7 ns, each at about five times the run
-   time (about 5 minutes a corner instead of 1). The step is kept, because the t_nov row keeps
+   40.7 ns on the same netlist and a 5 ns step 38.0 to 38.7 ns, but each took about 5 minutes a
+   corner on one core, and the bench runs at 15 points in every sign-off run. The step is kept, because the t_nov row keeps
    14 ns at its worst corner against an error of about 4 ns, and the model's delays enter only
    its settling time.
