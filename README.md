@@ -155,9 +155,11 @@ parameter simulations at 29 points and the noise bench at three corners, then wr
 records in doc/records and their plots (about 10 minutes on 8 cores, outside CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
-cores a whole run took 606 s: about 75 s for the drawn array's configuration (DRC, LVS, extraction,
-20 mismatch samples and its two faults) and about 530 s for the macro's, of which the benches took
-502 s and the planted faults 31 s. The transfer bench, at about 4 minutes a trim, sets that time.
+cores a whole run took 886 s, within the 30 minutes that CI aims at: about 80 s for the drawn
+array's configuration (DRC, LVS, extraction, 20 mismatch samples and its two faults) and about
+790 s for the macro's, of which the benches took 695 s and the four planted faults 94 s. The
+transfer bench, at about 4 minutes a trim, sets that time; the model bench adds about 1.5 minutes
+a corner, run beside it.
 
 ## Layout of the project
 
