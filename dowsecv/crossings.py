@@ -66,6 +66,17 @@ def read_record(path):
     return record
 
 
+def finite_number(path, number, text):
+    """A table cell as a finite number; anything else stops the reader with the file and line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}:{number}: unparsable number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path}:{number}: value is not finite")
+    return value
+
+
 def read_values(path):
     """signoff's values.csv as row name -> [(value, where, unit, netlist)]."""
     values = {}
@@ -76,13 +87,8 @@ def read_values(path):
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(VALUES_HEADER) or not words[0] or not words[1]:
             raise ValueError(f"{path}:{number}: garbled line")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsable number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: value is not finite")
-        values.setdefault(words[0], []).append((value, words[1], words[3], words[4]))
+        values.setdefault(words[0], []).append((finite_number(path, number, words[2]), words[1], words[3],
+                                                words[4]))
     return values
 
 

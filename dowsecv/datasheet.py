@@ -4,7 +4,6 @@ import argparse
 import csv
 import fnmatch
 import glob
-import math
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 
-from .crossings import list_table, read_values
+from .crossings import finite_number, list_table, read_values
 
 RECORD_KEYS = ("record", "command", "date", "source", "status")
 RECORD_OPTIONAL = ("basis",)
@@ -564,13 +563,7 @@ def read_record(path):
     for offset, words in enumerate(table[1:], number + 1):
         if len(words) != len(RECORD_HEADER) or not words[0] or not words[1]:
             raise ValueError(f"{path}:{offset}: garbled line")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise ValueError(f"{path}:{offset}: unparsable number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{offset}: value is not finite")
-        quantities.append((words[0], words[1], value, words[3]))
+        quantities.append((words[0], words[1], finite_number(path, offset, words[2]), words[3]))
     if not quantities:
         raise ValueError(f"{path}: no quantity")
     return fields, quantities
