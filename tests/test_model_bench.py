@@ -50,8 +50,8 @@ def array_answer(missing=None):
 
 def test_array_reads_every_code():
     found = blocks.array(FakeSession(array_answer()), 5.0)
-    assert found["c_f31"] == pytest.approx(3.7e-12 + 31 * 34e-15)
-    assert found["c_ofs16"] == pytest.approx(16 * 21e-15)
+    assert found["c_f31"] == pytest.approx(3.7e-12 + 31 * 34e-15, rel=1e-9, abs=0)
+    assert found["c_ofs16"] == pytest.approx(16 * 21e-15, rel=1e-9, abs=0)
     assert len([name for name in found if name.startswith("c_f")]) == 32
 
 
@@ -84,10 +84,10 @@ def test_sample_hold_arithmetic():
                 "pushed": 2.5 + r_clamp * 1e-6}[name]
 
     found = blocks.sample_hold(FakeSession(answer))
-    assert found["c_c"] == pytest.approx(c_c)
-    assert found["c_px"] == pytest.approx(c_px)
-    assert found["c_h"] == pytest.approx(c_h)
-    assert found["c_adc"] == pytest.approx(c_adc)
+    assert found["c_c"] == pytest.approx(c_c, rel=1e-9, abs=0)
+    assert found["c_px"] == pytest.approx(c_px, rel=1e-9, abs=0)
+    assert found["c_h"] == pytest.approx(c_h, rel=1e-9, abs=0)
+    assert found["c_adc"] == pytest.approx(c_adc, rel=1e-9, abs=0)
     assert found["r_clamp"] == pytest.approx(r_clamp)
 
 
@@ -114,7 +114,7 @@ def test_capacitance_known_answer(tmp_path):
     deck.write_text("known capacitor\nvsum sum 0 dc 0 ac 0\nvdrive drive 0 dc 0 ac 1\n"
                     "cknown drive sum 2.2p\nrknown sum 0 1g\n.end\n")
     with Session(str(deck)) as session:
-        assert blocks.capacitance(session, "c_known", "vsum#branch") == pytest.approx(2.2e-12, rel=1e-4)
+        assert blocks.capacitance(session, "c_known", "vsum#branch") == pytest.approx(2.2e-12, rel=1e-4, abs=0)
         with pytest.raises(SimulationError, match="not a capacitance"):
             blocks.capacitance(session, "c_known", "vsum#branch", sign=-1.0)
 
@@ -142,7 +142,8 @@ def test_agreement_needs_every_code():
 def test_sensor_from_the_environment(tmp_path):
     path = tmp_path / "environment.spi"
     path.write_text(".param c0=20p imbalance=300f\ncpad_mass mass 0 2p\n")
-    assert model.sensor(str(path)) == pytest.approx({"c0": 20e-12, "imbalance": 300e-15, "c_pad_mass": 2e-12})
+    expected = {"c0": 20e-12, "imbalance": 300e-15, "c_pad_mass": 2e-12}
+    assert model.sensor(str(path)) == pytest.approx(expected, rel=1e-9, abs=0)
     path.write_text(".param c0=20p\ncpad_mass mass 0 2p\n")
     with pytest.raises(SimulationError, match="imbalance"):
         model.sensor(str(path))
@@ -153,7 +154,7 @@ def test_deflection_pwl_steps_in_the_reset_half():
     text = model.deflection_pwl(period)
     assert text.startswith("pwl(0 -1 ")
     first, second = model.deflection_steps(period)
-    assert second[0] % period == pytest.approx(2e-6)
+    assert second[0] % period == pytest.approx(2e-6, rel=1e-9, abs=0)
     assert second[1] == -first[1] == model.STEP
 
 
