@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import subprocess
 
 import pytest
@@ -6,13 +8,37 @@ import pytest
 from dowsecv import blocks, icarus, model
 from dowsecv.ngspice import Session, SimulationError, read_values
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+VDD, VCOM = 5.0, 2.5
+
+
+def number(text):
+    text = text.lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def evaluate(expression, vectors):
+    """An ngspice expression over the vectors of the last analysis, None if one of them is missing."""
+    text = re.sub(r"\bv\([\w.]+\)", lambda match: f"vector({match.group(0)!r})", expression)
+    text = re.sub(r"[\w.]+#branch", lambda match: f"vector({match.group(0)!r})", text)
+    functions = {"__builtins__": {}, "vector": vectors.__getitem__, "pi": math.pi, "abs": abs,
+                 "real": lambda value: complex(value).real, "imag": lambda value: complex(value).imag}
+    try:
+        return eval(text, functions)
+    except KeyError:
+        return None
+
 
 class FakeSession:
-    """Answers `echo name = $&value` lines from a table; alterparam and alter lines set its state."""
+    """Stands in for ngspice: the circuit gives each analysis's vectors from the alter and alterparam
+    states and the ac frequency; an echo of a missing value prints nothing, as a lost line would."""
 
-    def __init__(self, answer):
-        self.answer = answer
-        self.state = {}
+    def __init__(self, circuit, state=None):
+        self.circuit = circuit
+        self.state = dict(state or {})
+        self.vectors = {}
         self.commands = []
 
     def run(self, commands):
@@ -22,42 +48,71 @@ class FakeSession:
             words = command.split()
             if words[0] == "alterparam":
                 name, value = words[1].split("=")
-                self.state[name] = value
+                self.state[name] = number(value)
             elif words[0] == "alter":
-                self.state[words[1]] = words[2]
+                key, value = words[2].split("=")
+                self.state[f"{words[1]}.{key}"] = number(value)
+            elif words[0] == "ac":
+                self.state["frequency"] = number(words[3])
+                self.vectors = self.circuit("ac", self.state)
+            elif words[0] in ("op", "tran"):
+                self.vectors = self.circuit(words[0], self.state)
+            elif words[0] == "let":
+                name, expression = command[4:].split("=", 1)
+                self.vectors[name.strip()] = evaluate(expression, self.vectors)
+            elif words[0] == "meas" and "find" in words:
+                self.vectors[words[2]] = evaluate(words[words.index("find") + 1], self.vectors)
+            elif words[0] == "destroy":
+                self.vectors = {}
             elif words[0] == "echo" and "$&" in command:
-                name = words[1]
-                value = self.answer(name, self.state)
+                value = self.vectors.get(command.split("$&")[1].strip())
                 if value is not None:
-                    lines.append(f"{name} = {value!r}\n")
+                    lines.append(f"{words[1]} = {value!r}\n")
         return lines
 
     def values(self, commands, names):
         return read_values(self.run(commands), [name.lower() for name in names])
 
 
-def array_answer(missing=None):
-    def answer(name, state):
-        if name == missing:
-            return None
-        if name.startswith("c_f"):
-            return 3.7e-12 + 34e-15 * int(name[3:])
-        if name.startswith("c_ofs"):
-            return 21e-15 * int(name[5:])
-        return 5.6e-12
-    return answer
+# array bench
+ARRAY_DECK = {**{f"vgain{bit}.dc": VDD * (bit == 4) for bit in range(5)},
+              **{f"voffset{bit}.dc": 0.0 for bit in range(5)},
+              "vdrive.ac": 0.0, "vtrim.ac": 0.0, "vsum.ac": 0.0}
+OFFSET_RESIDUAL = 0.5e-15
+SUM_REST = 1.9e-12
+
+
+def array_code(state, source):
+    return sum(1 << bit for bit in range(5) if state[f"{source}{bit}.dc"] > VDD / 2)
+
+
+def array_circuit(missing_gain=None):
+    def circuit(analysis, state):
+        gain, offset = array_code(state, "vgain"), array_code(state, "voffset")
+        if gain == missing_gain:
+            return {}
+        c_f = 3.7e-12 + 34e-15 * gain
+        c_ofs = OFFSET_RESIDUAL + 21e-15 * offset
+        s = 2j * math.pi * state["frequency"]
+        current = s * (c_f * state["vdrive.ac"] + c_ofs * state["vtrim.ac"]
+                       - (c_f + c_ofs + SUM_REST) * state["vsum.ac"])
+        return {"vsum#branch": current}
+    return circuit
 
 
 def test_array_reads_every_code():
-    found = blocks.array(FakeSession(array_answer()), 5.0)
+    found = blocks.array(FakeSession(array_circuit(), ARRAY_DECK), VDD)
     assert found["c_f31"] == pytest.approx(3.7e-12 + 31 * 34e-15, rel=1e-9, abs=0)
-    assert found["c_ofs16"] == pytest.approx(16 * 21e-15, rel=1e-9, abs=0)
+    assert found["c_f0"] == pytest.approx(3.7e-12, rel=1e-9, abs=0)
+    assert found["c_ofs16"] == pytest.approx(OFFSET_RESIDUAL + 16 * 21e-15, rel=1e-9, abs=0)
+    assert found["c_ofs0"] == pytest.approx(OFFSET_RESIDUAL, rel=1e-9, abs=0)
+    assert found["c_array_total"] == pytest.approx(3.7e-12 + OFFSET_RESIDUAL + SUM_REST, rel=1e-9, abs=0)
     assert len([name for name in found if name.startswith("c_f")]) == 32
 
 
 def test_missing_block_figure_stops_the_bench():
     with pytest.raises(SimulationError, match="c_f7"):
-        blocks.array(FakeSession(array_answer(missing="c_f7")), 5.0)
+        blocks.array(FakeSession(array_circuit(missing_gain=7), ARRAY_DECK), VDD)
 
 
 def test_parameters_without_a_block_figure_are_refused(tmp_path):
@@ -67,46 +122,69 @@ def test_parameters_without_a_block_figure_are_refused(tmp_path):
 
 
 def test_negative_capacitance_fails():
-    session = FakeSession(lambda name, state: -1e-12)
+    session = FakeSession(lambda analysis, state: {"vsum#branch": -2j * math.pi * state["frequency"] * 1e-12})
     with pytest.raises(SimulationError, match="not a capacitance"):
         blocks.capacitance(session, "c_f0", "vsum#branch")
 
 
+# sample-and-hold bench
+SAMPLE_HOLD_DECK = {"clamp_on": 0.0, "hold_on": 1.0, "track_on": 1.0, "ac_drive": 0.0, "probe_clamp": 0.0,
+                    "probe_out": 0.0, "probe_dc": 0.0}
+C_C, STRAY, CHANNEL, C_H, C_ADC, R_CLAMP = 16e-12, 2e-15, 28e-15, 1.1e-12, 2e-12, 16.5e3
+
+
+def sample_hold_circuit(analysis, state):
+    if analysis == "op":
+        if not state["clamp_on"]:
+            return {}
+        return {"v(xsample.clamp_node)": VCOM + R_CLAMP * state["probe_dc"]}
+
+    s = 2j * math.pi * state["frequency"]
+    drive = state["ac_drive"]
+    clamp_conductance = state["clamp_on"] / R_CLAMP
+    c_out = C_H + C_ADC * state["track_on"]
+    if state["hold_on"]:
+        island = ((s * C_C * drive + state["probe_clamp"] + state["probe_out"])
+                  / (s * (C_C + STRAY + CHANNEL + c_out) + clamp_conductance))
+        clamp = out = island
+    else:
+        clamp = (s * C_C * drive + state["probe_clamp"]) / (s * (C_C + STRAY) + clamp_conductance)
+        out = state["probe_out"] / (s * c_out)
+    return {"v(drive)": drive, "v(xsample.clamp_node)": clamp, "v(out)": out}
+
+
 def test_sample_hold_arithmetic():
-    # Cc 16 pF, Cpx 30 fF, Ch 1.1 pF, Cadc 2 pF, clamp path 16.5 kohm
-    c_c, c_px, c_h, c_adc, r_clamp = 16e-12, 30e-15, 1.1e-12, 2e-12, 16.5e3
+    found = blocks.sample_hold(FakeSession(sample_hold_circuit, SAMPLE_HOLD_DECK))
+    assert found["c_c"] == pytest.approx(C_C, rel=1e-9, abs=0)
+    assert found["c_px"] == pytest.approx(STRAY + CHANNEL, rel=1e-9, abs=0)
+    assert found["c_h"] == pytest.approx(C_H, rel=1e-9, abs=0)
+    assert found["c_adc"] == pytest.approx(C_ADC, rel=1e-9, abs=0)
+    assert found["k_sample_hold"] == pytest.approx(C_C / (C_C + STRAY + CHANNEL + C_H + C_ADC), rel=1e-9, abs=0)
+    assert found["r_clamp"] == pytest.approx(R_CLAMP, rel=1e-9)
 
-    def answer(name, state):
-        clamp_node = c_c + 2e-15
-        return {"c_clamp_node": clamp_node, "coupling": c_c / clamp_node, "c_hold_node": c_h,
-                "c_hold_node_tracking": c_h + c_adc, "c_island": c_c + c_px + c_h + c_adc,
-                "k_sample_hold": c_c / (c_c + c_px + c_h + c_adc), "resting": 2.5,
-                "pushed": 2.5 + r_clamp * 1e-6}[name]
 
-    found = blocks.sample_hold(FakeSession(answer))
-    assert found["c_c"] == pytest.approx(c_c, rel=1e-9, abs=0)
-    assert found["c_px"] == pytest.approx(c_px, rel=1e-9, abs=0)
-    assert found["c_h"] == pytest.approx(c_h, rel=1e-9, abs=0)
-    assert found["c_adc"] == pytest.approx(c_adc, rel=1e-9, abs=0)
-    assert found["r_clamp"] == pytest.approx(r_clamp)
+def adc_release_circuit(gain, still=False):
+    def circuit(analysis, state):
+        out = VCOM + (0 if still else 0.8 * state["level"])
+        return {"v(out)": out, "v(adc)": VCOM + gain * (out - VCOM) + 1e-3}
+    return circuit
 
 
 def test_adc_release_gain():
-    levels = {"before2": 2.9, "after2": 2.9 + 0.004 * 0.4 + 1e-3, "before0": 2.1, "after0": 2.1 - 0.004 * 0.4 + 1e-3}
-    found = blocks.adc_release(FakeSession(lambda name, state: levels[name]))
+    found = blocks.adc_release(FakeSession(adc_release_circuit(1.004)))
     assert found["adc_capture_gain"] == pytest.approx(1.004)
 
 
 def test_adc_release_with_a_still_island_fails():
     with pytest.raises(SimulationError, match="island moved"):
-        blocks.adc_release(FakeSession(lambda name, state: 2.5))
+        blocks.adc_release(FakeSession(adc_release_circuit(1.004, still=True)))
 
 
 def test_phase_outside_the_half_period_fails():
     times = {name: 1e-6 for name, *_ in blocks.PHASE_EDGES}
     times["t_drain"] = 9e-6
     with pytest.raises(SimulationError, match="t_drain"):
-        blocks.phases(FakeSession(lambda name, state: times[name]), 5.0, 16e-6)
+        blocks.phases(FakeSession(lambda analysis, state: dict(times)), VDD, 16e-6)
 
 
 def test_capacitance_known_answer(tmp_path):
@@ -167,5 +245,6 @@ def test_bench_exits_non_zero_without_its_corner(tmp_path):
 
 
 def test_ota_at_a_rail_fails():
+    session = FakeSession(lambda analysis, state: {"v(drive)": VCOM + 2.48, "v(vcom)": VCOM})
     with pytest.raises(SimulationError, match="from vcom"):
-        blocks.ota(FakeSession(lambda name, state: 2.48 if name == "ota_level" else 1.0))
+        blocks.ota(session)
