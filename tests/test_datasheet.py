@@ -154,14 +154,16 @@ def row(spec, values):
     return datasheet.Row("row", spec, None, values=values)
 
 
-@pytest.mark.parametrize("values", [
-    [(498.258, "ss_cold"), (500.8, "ff_hot"), (503.9, "tt")],
-    [(503.9, "tt"), (500.8, "ff_hot"), (498.258, "ss_cold")],
+@pytest.mark.parametrize("values, found, text", [
+    ([(498.258, "ss_cold"), (500.8, "ff_hot"), (503.9, "tt")], (503.9, "tt"), "22 %"),
+    ([(503.9, "tt"), (500.8, "ff_hot"), (498.258, "ss_cold")], (503.9, "tt"), "22 %"),
+    ([(495.9, "ss_cold"), (500.8, "ff_hot"), (503.9, "tt")], (495.9, "ss_cold"), "18 %"),
+    ([(503.9, "tt"), (500.8, "ff_hot"), (495.9, "ss_cold")], (495.9, "ss_cold"), "18 %"),
 ])
-def test_two_sided_margin(values):
+def test_two_sided_margin(values, found, text):
     sensitivity = row({"min": 495, "max": 505, "unit": "mV/pF"}, values)
-    assert datasheet.worst(sensitivity) == (503.9, "tt")
-    assert datasheet.margin_text(sensitivity) == "22 %"
+    assert datasheet.worst(sensitivity) == found
+    assert datasheet.margin_text(sensitivity) == text
 
 
 @pytest.mark.parametrize("values", [

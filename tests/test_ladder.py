@@ -48,12 +48,15 @@ def test_memory_known_answer():
     assert step_memory(rungs, [0.0, 1.0, 2.0]) == pytest.approx(-0.02, rel=1e-9)
 
 
-def test_memory_picks_the_larger_share_in_either_order():
-    small, large = (0.497, 0.5), (1.01, 1.0)
-    one = step_memory({0.0: (0.0, 0.0), 1.0: small, 2.0: large}, [0.0, 1.0, 2.0])
-    assert one == pytest.approx(0.02, rel=1e-9)
-    other = step_memory({0.0: (0.0, 0.0), 1.0: (0.51, 0.5), 2.0: (0.997, 1.0)}, [0.0, 1.0, 2.0])
-    assert other == pytest.approx(0.02, rel=1e-9)
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.497, 0.5), (1.01, 1.0), 0.02),     # shares -0.006, +0.02
+    ((0.51, 0.5), (0.997, 1.0), 0.02),     # shares +0.02, -0.006
+    ((0.503, 0.5), (0.99, 1.0), -0.02),    # shares +0.006, -0.02
+    ((0.49, 0.5), (1.003, 1.0), -0.02),    # shares -0.02, +0.006
+])
+def test_memory_picks_the_larger_share_in_either_order(first, second, expected):
+    rungs = {0.0: (0.0, 0.0), 1.0: first, 2.0: second}
+    assert step_memory(rungs, [0.0, 1.0, 2.0]) == pytest.approx(expected, rel=1e-9)
 
 
 def test_memory_of_a_falling_step_keeps_its_sign():

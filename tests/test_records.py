@@ -169,11 +169,13 @@ def spectrum(at_100, bench, peak):
     return {"at_100": at_100 * 1e-18, "bench": bench, "input": np.array([1e-18, peak * 1e-18])}
 
 
-@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
-def test_status_names_worst_in_either_order(first, second):
-    spectra = {first: spectrum(1.01, 1.0, 1.5), second: spectrum(0.98, 1.0, 1.8)}
+@pytest.mark.parametrize("worst_first", [True, False])
+@pytest.mark.parametrize("worst, other", [("ff_hot", "tt"), ("tt", "ff_hot")])
+def test_status_names_worst_in_either_order(worst, other, worst_first):
+    entries = [(worst, spectrum(0.98, 1.0, 1.8)), (other, spectrum(1.01, 1.0, 1.5))]
+    spectra = dict(entries if worst_first else entries[::-1])
     status, held = records.noise_status(spectra, [], 4)
-    assert held and f"largest gap -2.00%, at {second}" in status and f"1.800 aF/rtHz ({second})" in status
+    assert held and f"largest gap -2.00%, at {worst}" in status and f"1.800 aF/rtHz ({worst})" in status
 
 
 def test_status_gap_beyond_agreement_fails():
