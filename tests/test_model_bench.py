@@ -236,12 +236,19 @@ def test_deflection_pwl_steps_in_the_reset_half():
     assert second[1] == -first[1] == model.STEP
 
 
-def test_bench_exits_non_zero_without_its_corner(tmp_path):
+CORNER = {"SIGNOFF_VDD": "5", "SIGNOFF_VP": "3.75", "SIGNOFF_VN": "1.25", "SIGNOFF_VCOM": "2.5",
+          "SIGNOFF_FCLK": "62500"}
+
+
+@pytest.mark.parametrize("missing", list(CORNER))
+def test_bench_exits_non_zero_without_its_corner(tmp_path, missing):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({key: value for key, value in CORNER.items() if key != missing})
     result = subprocess.run(["python3", "-m", "dowsecv.model", "--header", "h", "--netlist", "n",
                              "--folder", str(tmp_path)], capture_output=True, text=True, env=environment,
                             cwd=os.path.join(os.path.dirname(__file__), os.pardir))
-    assert result.returncode != 0
+    assert result.returncode == 2
+    assert f"{missing} is not set" in result.stderr
 
 
 def test_ota_at_a_rail_fails():

@@ -162,11 +162,13 @@ def test_read_points():
     assert result == {Point(-15, 20, 1e-12): 3.0, Point(-15, 20, -1e-12): 2.0}
 
 
-@pytest.mark.parametrize("line", ["@@point offset=-15 gain=20 deflection=1 held=abc prior=3.0\n",
-                                  "@@point offset=-15 gain=20 deflection=1 held=\n",
-                                  "@@point offset=-15 gain=20 deflection=1 held=nan prior=nan\n"])
-def test_garbled_point_fails(line):
-    with pytest.raises(SimulationError):
+@pytest.mark.parametrize("line, message", [
+    ("@@point offset=-15 gain=20 deflection=1 held=abc prior=3.0\n", "unparsable value 'abc'"),
+    ("@@point offset=-15 gain=20 deflection=1 held=\n", "garbled point line"),
+    ("@@point offset=-15 gain=20 deflection=1 held=nan prior=nan\n", "value 'nan' is not finite"),
+])
+def test_garbled_point_fails(line, message):
+    with pytest.raises(SimulationError, match=message):
         read_points([line], settle=1e-3)
 
 
