@@ -17,13 +17,19 @@ def white_and_flicker(frequency, white, corner):
 
 def test_white_plus_flicker_known_answer():
     frequency = np.geomspace(LOW, HIGH, 141)
-    white, corner = 1e-14, 20e3
+
+    # the 10 MHz corner puts 47 % of the integral in the flicker term, 1.7624e-6 of 3.7624e-6 V^2,
+    # as a lobe-by-lobe quadrature of 4 sin^2(pi f dt) / f also gives
+    white, corner = 1e-14, 10e6
     a = np.pi * DT
     white_part = 2 * (HIGH - LOW) - (np.sin(2 * a * HIGH) - np.sin(2 * a * LOW)) / (2 * a)
     flicker_part = 2 * (np.log(HIGH / LOW) - (sici(2 * a * HIGH)[1] - sici(2 * a * LOW)[1]))
     expected = white * white_part + white * corner * flicker_part
+    assert expected == pytest.approx(3.7624e-6, rel=1e-4, abs=0)
+    assert white * corner * flicker_part / expected == pytest.approx(0.468, abs=1e-3)
+
     result = noise.cds_integral(frequency, white_and_flicker(frequency, white, corner), DT)
-    assert result == pytest.approx(expected, rel=2e-3)
+    assert result == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_folded_density_adds_kt_over_c():
