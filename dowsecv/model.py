@@ -18,18 +18,18 @@ STEP_DELAY = 2e-6             # into the reset half, like the function bench
 STEP_EDGE = 100e-9
 
 
-def sensor(environment):
-    """c0, imbalance and the summing node's pad from the bench's environment, which the model shares."""
-    text = open(environment).read()
+def sensor(path):
+    """c0, imbalance and the summing node's pad of the bench sensor, which the model shares."""
+    text = open(path).read()
     found = {}
     for name in ("c0", "imbalance"):
         match = re.search(rf"^\.param\b.*\b{name}=(\S+)", text, re.MULTILINE)
         if not match:
-            raise SimulationError(f"{environment} gives no {name}")
+            raise SimulationError(f"{path} gives no {name}")
         found[name] = spice_number(match.group(1))
     match = re.search(r"^cpad_mass\s+mass\s+0\s+(\S+)\s*$", text, re.MULTILINE)
     if not match:
-        raise SimulationError(f"{environment} gives no pad capacitor on mass")
+        raise SimulationError(f"{path} gives no pad capacitor on mass")
     found["c_pad_mass"] = spice_number(match.group(1))
     return found
 
@@ -152,7 +152,7 @@ def main(argv=None):
     period = 1 / corner["fclk"]
     low_time = period / 2
 
-    sensor_values = sensor(os.path.join(root, "benches", "environment.spi"))
+    sensor_values = sensor(os.path.join(root, "benches", "sensor.spi"))
     figures = block_parameters(folder, header, netlist, root, corner["vdd"], period)
     parameters = {name: corner[name] for name in ("vp", "vn", "vcom")}
     parameters["c_pad_mass"] = sensor_values["c_pad_mass"]

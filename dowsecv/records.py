@@ -71,7 +71,7 @@ class Model:
         self.folder = folder
         self.period = period
         self.low_time = period / 2 if low_time is None else low_time
-        self.sensor = sensor(os.path.join(ROOT, "benches", "environment.spi"))
+        self.sensor = sensor(os.path.join(ROOT, "benches", "sensor.spi"))
         self.count = 0
         os.makedirs(folder, exist_ok=True)
         self.program = icarus.compile_model(os.path.join(folder, "model.vvp"))
