@@ -7,7 +7,7 @@ dowsecv function at mid-scale codes
 * -1, 0 and +1 pF about rest, four periods each; steps fall in the reset half
 vdeflection deflection 0 pwl(0 -1 {4*period+2u} -1 {4*period+2.1u} 0 {8*period+2u} 0 {8*period+2.1u} 1)
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 dowsecv
++ gain4 gain3 gain2 gain1 gain0 0 0 dowsecv
 
 .save v(adc)
 .tran 200n {12*period+40n}

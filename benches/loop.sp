@@ -23,7 +23,7 @@ rbench_island out vcom_source 1g noisy=0
 vprobe ota_out ota_drive dc 0 ac {injected_voltage}
 iprobe 0 ota_out dc 0 ac {injected_current}
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 ota_drive ota_out dowsecv_core
++ gain4 gain3 gain2 gain1 gain0 0 0 ota_drive ota_out dowsecv_core
 
 .control
 foreach state 1 0

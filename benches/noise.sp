@@ -14,7 +14,7 @@ vadc_reset_b adc_reset_b 0 {vdd}
 vdeflection deflection 0 0
 vperiod period_level 0 {period}
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 dowsecv
++ gain4 gain3 gain2 gain1 gain0 0 0 dowsecv
 
 * the summing node and the clamp island have no dc path in transfer; these noiseless bench
 * resistors give them one far below the band

@@ -7,7 +7,7 @@ dowsecv phase timing with the real loads
 
 vdeflection deflection 0 0
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 dowsecv
++ gain4 gain3 gain2 gain1 gain0 0 0 dowsecv
 
 .save v(edge) v(rise) v(fall) v(clk) v(xdut.xcore.rst) v(xdut.xcore.clamp) v(xdut.xcore.hold) v(xdut.xcore.pr) v(xdut.xcore.pr_b)
 + v(xdut.xcore.pt) v(xdut.xcore.pt_b)

@@ -1,20 +1,23 @@
 * estimated wire loads between the blocks, placed by the model's block benches too; the drawn
 * cap_array carries its own, so the nets that enter it keep only their share outside it
 .param wire_mass=60f wire_ota_out=200f wire_trim=90f wire_top=100f wire_bot=100f wire_out=100f wire_rst=55f wire_rst_b=55f wire_clamp=40f wire_clamp_b=40f wire_hold=40f wire_hold_b=40f wire_pr=60f wire_pr_b=60f wire_pt=60f wire_pt_b=60f wire_ibias=50f
++ wire_top_ref_b=60f wire_bot_ref=60f wire_top_pull=40f wire_bot_pull=40f wire_top_return_b=40f wire_bot_return=40f
 
 .subckt dowsecv vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0
++ gain4 gain3 gain2 gain1 gain0 self_test self_test_down
 xcore vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 ota_out ota_out dowsecv_core
++ gain4 gain3 gain2 gain1 gain0 self_test self_test_down ota_out ota_out dowsecv_core
 .ends dowsecv
 
 * the ota output pin and the net it drives are separate ports here, so that the loop bench can
 * break the loop between them; dowsecv joins them
 .subckt dowsecv_core vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 ota_drive ota_out
++ gain4 gain3 gain2 gain1 gain0 self_test self_test_down ota_drive ota_out
 
-xphase vdd vss clk ibias rst rst_b clamp clamp_b hold hold_b pr pr_b pt pt_b phase_generator
-xexcitation vdd vss vp vn top bot trim pr pr_b pt pt_b offset5 excitation
+xphase vdd vss clk ibias rst rst_b clamp clamp_b hold hold_b pr pr_b pt pt_b self_test self_test_down
++ top_ref_b bot_ref top_pull bot_pull top_return_b bot_return phase_generator
+xexcitation vdd vss vp vn top bot trim pr pr_b pt pt_b offset5 top_ref_b bot_ref top_pull bot_pull top_return_b
++ bot_return excitation
 xota vdd vss ibias vcom mass ota_drive ota
 xarray vdd vss mass ota_out trim rst rst_b gain4 gain3 gain2 gain1 gain0 offset4 offset3 offset2 offset1 offset0
 + cap_array
@@ -38,5 +41,11 @@ cw_pr_b pr_b vss {wire_pr_b}
 cw_pt pt vss {wire_pt}
 cw_pt_b pt_b vss {wire_pt_b}
 cw_ibias ibias vss {wire_ibias}
+cw_top_ref_b top_ref_b vss {wire_top_ref_b}
+cw_bot_ref bot_ref vss {wire_bot_ref}
+cw_top_pull top_pull vss {wire_top_pull}
+cw_bot_pull bot_pull vss {wire_bot_pull}
+cw_top_return_b top_return_b vss {wire_top_return_b}
+cw_bot_return bot_return vss {wire_bot_return}
 
 .ends dowsecv_core

@@ -1,12 +1,24 @@
-.subckt excitation vdd vss vp vn top bot trim pr pr_b pt pt_b sign
+.subckt excitation vdd vss vp vn top bot trim pr pr_b pt pt_b sign top_ref_b bot_ref top_pull bot_pull
++ top_return_b bot_return
 
 * top plate: vp in reset, vn in transfer
-xtop_p top pr_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; body at 5.5 v and 125 c sets the width
+xtop_p top top_ref_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; body at 5.5 v and 125 c sets the width
 xtop_n top pt vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bottom plate: vn in reset, vp in transfer
 xbot_p bot pt_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xbot_n bot pr vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbot_n bot bot_ref vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* self-test pull to vss and return to the reference, each through a resistor so that the reset
+* loop follows the plate
+xtop_pull_r top top_pull_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+xtop_pull top_pull_mid top_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtop_return_r top top_return_mid vss sky130_fd_pr__res_high_po w=0.35 l=10
+xtop_return top_return_mid top_return_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbot_pull_r bot bot_pull_mid vss sky130_fd_pr__res_high_po w=0.35 l=13
+xbot_pull bot_pull_mid bot_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbot_return_r bot bot_return_mid vss sky130_fd_pr__res_high_po w=0.35 l=5
+xbot_return bot_return_mid bot_return vn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sign select
 xsign_p sign_b sign vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -321,7 +321,7 @@ def write_deck(path, header, netlist, root, imbalance):
 vdeflection deflection ladder_level {{deflection_pf}}
 vladder ladder_level 0 pwl({ladder_profile()})
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 dowsecv
++ gain4 gain3 gain2 gain1 gain0 0 0 dowsecv
 .end
 """)
 

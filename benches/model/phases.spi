@@ -1,4 +1,4 @@
 * the macro with its sensor and adc, clocked; the phase generator's edges are read at vdd/2
 vdeflection deflection 0 0
 xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
-+ gain4 gain3 gain2 gain1 gain0 dowsecv
++ gain4 gain3 gain2 gain1 gain0 0 0 dowsecv
