@@ -21,7 +21,11 @@ vpt pt 0 {vdd*(1-state)}
 vpt_b pt_b 0 {vdd*state}
 itop top 0 {1m*(2*state-1)}
 ibot bot 0 {1m*(1-2*state)}
-xexcitation vdd 0 vp vn top bot trim_drive pr pr_b pt pt_b sign excitation
+* self-test off: the reference gates follow the reset phases, pulls and returns open
+vpull pull_off 0 0
+vreturn_b return_off_b 0 {vdd}
+xexcitation vdd 0 vp vn top bot trim_drive pr pr_b pt pt_b sign pr_b pr pull_off pull_off return_off_b pull_off
++ excitation
 
 .control
 op

@@ -152,8 +152,9 @@ xreset_logic_pa reset_decoded_b clock vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5
 xreset_logic_pb reset_decoded_b late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * self-test pins, taken at clk falling by master-slave flip-flops so that no window changes
-* inside a period. each stage keeps its bit on 200 fF and is rewritten every period; static
-* latches flipped in ngspice's long steps across the drain timer's trip
+* inside a period. each stage keeps its bit on 200 fF and is rewritten every period, because
+* static latches flipped in ngspice's long steps across the drain timer's trip. a stored 0 is off,
+* so that a stage left floating at power-up or in an operating point reads self-test off
 * the masters follow the pins from t_nov after clk rises until clk falls, the slaves from t_settle
 * after clk falls until clk rises, so that the outputs never move near a window
 xload_logic_p1 load_b clock vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -169,25 +170,29 @@ xenabled_master_p self_test load_b enabled_master vdd sky130_fd_pr__pfet_g5v0d10
 xenabled_master_store enabled_master vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xenabled_master_inv_n enabled_master_b enabled_master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenabled_master_inv_p enabled_master_b enabled_master vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xenabled_slave_n enabled_master_b early_b enabled_slave vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenabled_slave_p enabled_master_b early enabled_slave vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenabled_master_out_n enabled_master_buffered enabled_master_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenabled_master_out_p enabled_master_buffered enabled_master_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xenabled_slave_n enabled_master_buffered early_b enabled_slave vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenabled_slave_p enabled_master_buffered early enabled_slave vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenabled_slave_store enabled_slave vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xenabled_slave_inv_n enabled enabled_slave vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenabled_slave_inv_p enabled enabled_slave vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xenabled_out_n enabled_b enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenabled_out_p enabled_b enabled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xenabled_slave_inv_n enabled_b enabled_slave vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenabled_slave_inv_p enabled_b enabled_slave vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xenabled_out_n enabled enabled_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenabled_out_p enabled enabled_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdownward_master_n self_test_down load downward_master vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownward_master_p self_test_down load_b downward_master vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownward_master_store downward_master vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdownward_master_inv_n downward_master_b downward_master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownward_master_inv_p downward_master_b downward_master vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdownward_slave_n downward_master_b early_b downward_slave vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdownward_slave_p downward_master_b early downward_slave vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownward_master_out_n downward_master_buffered downward_master_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownward_master_out_p downward_master_buffered downward_master_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdownward_slave_n downward_master_buffered early_b downward_slave vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownward_slave_p downward_master_buffered early downward_slave vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownward_slave_store downward_slave vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xdownward_slave_inv_n downward downward_slave vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdownward_slave_inv_p downward downward_slave vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdownward_out_n downward_b downward vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdownward_out_p downward_b downward vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdownward_slave_inv_n downward_b downward_slave vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownward_slave_inv_p downward_b downward_slave vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdownward_out_n downward downward_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownward_out_p downward downward_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * direction
 xup_decode_p1 up_b enabled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
