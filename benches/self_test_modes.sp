@@ -22,7 +22,7 @@ xdut vdd 0 vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2
 .save v(xdut.xcore.top_pull) v(xdut.xcore.bot_pull) v(xdut.xcore.top_ref_b) v(xdut.xcore.bot_ref)
 + v(xdut.xcore.top_return_b) v(xdut.xcore.bot_return) v(xdut.xcore.pt) v(xdut.xcore.pt_b)
 * every edge is read from the record, so the step is held to a few nanoseconds
-.tran 2n {10*period} 0 2n
+.tran 5n {10*period} 0 5n
 
 .control
 run
