@@ -71,7 +71,7 @@ clean:
 CROSSING_CONFIG := crossings/dowsecv.toml
 CROSSINGS := ss_4v5_125c ss_5v5_m40c ss_5v5_125c ff_4v5_m40c ff_4v5_125c ff_5v5_m40c \
 	tt_5v0_m40c tt_5v0_125c ss_passives_low ff_passives_high
-CROSSING_BENCHES := phases switches loop trim_dnl function noise startup transfer
+CROSSING_BENCHES := phases switches loop trim_dnl function noise startup transfer self_test self_test_modes
 # cores of each signoff sim, while make -j 8 spreads the runs over the machine
 SIM_JOBS ?= 1
 
@@ -85,15 +85,17 @@ at_tt_5v0_m40c := --corner tt --at vdd=5.0 --at temp=-40
 at_tt_5v0_125c := --corner tt --at vdd=5.0 --at temp=125
 at_ss_passives_low := --corner ss_passives_low
 at_ff_passives_high := --corner ff_passives_high
+at_tt_imbalance_reversed := --corner tt_imbalance_reversed
 
 # the mismatch row of transfer is left out, trim_dnl keeps its 20 samples
 samples_transfer := --samples 0
 
-CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).run))
+CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).run)) \
+	build/crossings/tt_imbalance_reversed/self_test.run
 
 # the longest runs first, so that make -j starts them early
-CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN)) \
-	$(filter-out %/transfer.run %/trim_dnl.run,$(CROSSING_PLAN))
+CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run %/self_test.run,$(CROSSING_PLAN)) \
+	$(filter-out %/transfer.run %/trim_dnl.run %/self_test.run,$(CROSSING_PLAN))
 CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice benches/*) \
 	$(filter-out dowsecv/crossings.py dowsecv/plots.py dowsecv/datasheet.py,$(wildcard dowsecv/*.py))
 crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \

@@ -269,7 +269,9 @@ def crossing_line(name, runs, corners):
     vdd = options["at"].get("vdd", corner["vdd"])
     temp = options["at"].get("temp", corner["temp"])
     passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
-    return [name, options["corner"], corner["process"], passives, f"{float(vdd):.1f}", f"{float(temp):g}"]
+    imbalance = corner.get("params", {}).get("imbalance")
+    sensor = "as in the benches" if imbalance is None else f"imbalance {imbalance * 1e15:.4g} fF"
+    return [name, options["corner"], corner["process"], passives, f"{float(vdd):.1f}", f"{float(temp):g}", sensor]
 
 
 def row_lines(run):
@@ -315,7 +317,8 @@ def render(plan):
            "closed, each block's shortest bench runs once outside CI at every crossing of the",
            "specification's supply, temperature and passive ranges. The transfer bench runs there too,",
            "trimmed at 27 C and 5.0 V with its ladder at the crossing and without its mismatch samples.",
-           "trim_dnl keeps its 20 mismatch samples.", "",
+           "trim_dnl keeps its 20 mismatch samples. The self-test and mode-change benches run at every",
+           "crossing, and the self-test bench once more at tt with the sensor's rest imbalance reversed.", "",
            "Limits are the specification's, and each status is signoff's own verdict for that run (met,",
            "missed, measured for a reported row, or not measured). A row that is not met is printed in",
            "bold, as is the exit status of a run that failed. The netlist column says whether a figure",
@@ -323,7 +326,7 @@ def render(plan):
            f"These tables hold {len(runs)} runs made between {dates[0]} and {dates[-1]} (UTC).", ""]
 
     out += ["Crossings", "---------", ""]
-    out += list_table(["Crossing", "Corner", "Process", "Passives", "Supply (V)", "Temperature (C)"],
+    out += list_table(["Crossing", "Corner", "Process", "Passives", "Supply (V)", "Temperature (C)", "Sensor"],
                       [crossing_line(name, crossing_runs, corners)
                        for name, crossing_runs in by_crossing.items() if crossing_runs])
 

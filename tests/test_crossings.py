@@ -40,7 +40,7 @@ def test_known_answer(runs):
     assert table_row("transfer", "offset", "-15 to 15", "-1.91", "mV") in text
     assert table_row("transfer", "offset_code", "-13") in text
     assert table_row("transfer", "gain_code", "0") in text
-    assert table_row("ss_4v5_125c", "ss_cold", "ss", "res high, cap high", "4.5", "125") in text
+    assert table_row("ss_4v5_125c", "ss_cold", "ss", "res high, cap high", "4.5", "125", "as in the benches") in text
     assert table_row("tt_5v0_m40c", "phases") in text
     assert "offset_mismatch" not in text
     assert "   signoff sim dowsecv.toml transfer --corner ss_cold --at vdd=4.5 --at temp=125 --samples 0" in text
@@ -50,6 +50,15 @@ def test_known_answer(runs):
     assert failures.count("   * - ss_4v5_125c") == 1
     assert table_row("ss_4v5_125c", "transfer", "sensitivity", "**507.25**", "495 to 505",
                      "missed on the schematic", "yes") in failures
+
+
+def test_reversed_imbalance_is_named(runs):
+    corners = {"tt_reversed": {"process": "tt", "vdd": 5.0, "temp": 27,
+                               "params": {"vp": 3.75, "imbalance": -300e-15}}}
+    run = crossings.Run("tt_reversed", "self_test", {"command": "signoff sim x.toml self_test --corner tt_reversed "
+                                                                "--out build/x"}, {}, {}, {}, {}, "tt_reversed")
+    assert crossings.crossing_line("tt_reversed", [run], corners) == [
+        "tt_reversed", "tt_reversed", "tt", "res typical, cap typical", "5.0", "27", "imbalance -300 fF"]
 
 
 def test_limit_text():
