@@ -18,6 +18,7 @@ RECORD_OPTIONAL = ("basis",)
 RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
 SHORT_NAMES = {"cap_array": "array"}
+SELF_TEST_BENCHES = ("self_test", "self_test_modes")
 SAMPLE = re.compile(r"sample [1-9]\d*")
 SETTING = re.compile(r"(\w+)=([-+.\w]+)")
 SETTING_UNITS = {"vdd": "V", "temp": "C"}
@@ -465,22 +466,38 @@ def open_lines(sheet, bullet):
     return out + [""]
 
 
+ELECTRICAL_HEADER = ["Row", "Parameter", "Limit", "Unit", "Worst", "At", "Source"]
+
+
+def electrical_lines(rows, corners):
+    return [[row.name, row.spec.get("about", ""), limit_text(row), row.spec.get("unit", ""),
+             *[corner_text(row, corner) for corner in corners], *worst_cells(row, corners), row.source]
+            for row in rows]
+
+
+def electrical_header(corners):
+    return [*ELECTRICAL_HEADER[:4], *corners, *ELECTRICAL_HEADER[4:]]
+
+
 def electrical_block(sheet):
     rows, corners = sheet.rows, sheet.corners
     out = [run_line(sheet, sheet.runs, sources=True), ""]
-    header = ["Row", "Parameter", "Limit", "Unit", *corners, "Worst", "At", "Source"]
     for group, title in GROUPS:
         members = [row for row in rows if row.group == group]
         if not members:
             continue
         out += [f".. rubric:: {title}", ""]
-        lines = []
-        for row in members:
-            lines.append([row.name, row.spec.get("about", ""), limit_text(row), row.spec.get("unit", ""),
-                          *[corner_text(row, corner) for corner in corners], *worst_cells(row, corners),
-                          row.source])
-        out += list_table(header, lines)
+        out += list_table(electrical_header(corners), electrical_lines(members, corners))
     return out + open_lines(sheet, "* ")
+
+
+def self_test_block(sheet):
+    members = [row for row in sheet.rows if row.bench in SELF_TEST_BENCHES]
+    if not members:
+        raise ValueError("no row of the self-test benches")
+    runs = [run for run in sheet.runs if any(row.configuration is run.configuration for row in members)]
+    out = [run_line(sheet, runs), ""]
+    return out + list_table(electrical_header(sheet.corners), electrical_lines(members, sheet.corners))
 
 
 def timing_block(sheet):
@@ -630,7 +647,7 @@ def render(datasheet, readme, configs="signoff", runs="build/signoff", pending="
     documents = {}
     for path, style, blocks in (
             (datasheet, "rst", {"electrical": electrical_block(sheet), "timing": timing_block(sheet),
-                                "records": records_block(records)}),
+                                "self-test": self_test_block(sheet), "records": records_block(records)}),
             (readme, "md", {"results": results_block(sheet)})):
         with open(path) as handle:
             documents[path] = replace_blocks(handle.read(), blocks, style, path)

@@ -13,10 +13,13 @@ import numpy as np  # noqa: E402
 from .dnl import read_codes, signed_charge  # noqa: E402
 from .ladder import fit_ladder  # noqa: E402
 from .noise import run_spectrum  # noqa: E402
+from . import selftest  # noqa: E402
 from .trim import LADDER, read_rungs  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURE = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
+SUPPLY = {"tt": 5.0, "ss_cold": 4.5, "ff_hot": 5.5}
+PERIOD = 16e-6
 VIEW = "cap_array extracted"
 
 
@@ -101,6 +104,24 @@ def trim_array(runs, folder):
     save(fig, folder, "trim_dnl.png")
 
 
+def self_test(runs, folder):
+    fig, axis = figure()
+    for corner in CORNERS:
+        data = selftest.read_record(os.path.join(runs, "self_test", corner, "self_test.dat"))
+        record = selftest.analyse(data, PERIOD, SUPPLY[corner])
+        first = min(start for _, start, _ in record.active)
+        periods = np.arange(record.samples.size) - first
+        response = (record.samples - record.baseline) / record.sensitivity * 1e3
+        shown = periods >= -4
+        axis.plot(periods[shown], response[shown], ".-", markersize=3, label=corner)
+    axis.axhline(0, color="black", linewidth=0.6)
+    axis.set_xlabel("periods from the first window (up, off, then down)")
+    axis.set_ylabel("response in C_T - C_B (fF)")
+    axis.set_title(f"self-test on the bench sensor at 0 g, {VIEW}", fontsize=9)
+    axis.legend(fontsize=7)
+    save(fig, folder, "self_test_bench.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from a signoff run")
     parser.add_argument("run", help="build/signoff/NAME, whose spec folder holds the bench runs")
@@ -108,7 +129,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     runs = os.path.join(args.run, "spec")
     os.makedirs(args.folder, exist_ok=True)
-    for plot in (transfer, noise, loop, trim_array):
+    for plot in (transfer, noise, loop, trim_array, self_test):
         plot(runs, args.folder)
 
 

@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -60,8 +61,20 @@ def settling(samples, start, final, step, band=SETTLE_BAND):
     return int(outside[-1]) + 2 if outside.size else 1
 
 
-def figures(data, period, vdd):
-    """Every figure of the bench from the columns of COLUMNS, each as (time, value)."""
+@dataclass
+class Record:
+    """Held samples of the bench, their window modes and the runs of self-test."""
+    sample_times: np.ndarray
+    samples: np.ndarray
+    labels: np.ndarray
+    sensitivity: float
+    baseline: float
+    active: list
+    falls: np.ndarray
+
+
+def analyse(data, period, vdd):
+    """Samples at each clk rise, the deck's own sensitivity and the up and down runs."""
     time = data["adc"][0]
     threshold = vdd / 2
     clk_time, clk = data["clk"]
@@ -80,9 +93,7 @@ def figures(data, period, vdd):
         earlier = falls[falls < sample_time]
         if earlier.size >= 2:
             labels[index] = modes(*data["self_test"], data["self_test_down"][1], earlier[-2:-1], threshold)[0]
-    step_times = sample_times - period / 2
-    steps = np.interp(step_times, *data["deflection_step"])
-    steps = np.round(steps, 6)
+    steps = np.round(np.interp(sample_times - period / 2, *data["deflection_step"]), 6)
 
     # the deck's own sensitivity, from the last sample of each step level
     step_runs = [run for run in runs(list(steps)) if run[0] != 0]
@@ -103,12 +114,20 @@ def figures(data, period, vdd):
     if first_active - high_end - 1 < FINAL_SAMPLES + 1:
         raise ValueError("too few samples with self-test off before the first window")
     baseline = samples[first_active - FINAL_SAMPLES:first_active].mean()
-    deflection = np.interp(sample_times, *data["deflection"])
+    return Record(sample_times, samples, labels, sensitivity, baseline, active, falls)
+
+
+def figures(data, period, vdd):
+    """Every figure of the bench from the columns of COLUMNS, each as (time, value)."""
+    record = analyse(data, period, vdd)
+    samples, baseline, sensitivity = record.samples, record.baseline, record.sensitivity
+    first_active = min(first for _, first, _ in record.active)
+    deflection = np.interp(record.sample_times, *data["deflection"])
     deflection_baseline = deflection[first_active - FINAL_SAMPLES:first_active].mean()
 
     found = {"sensitivity_mv_per_pf": sensitivity * 1e3}
     settle = {}
-    for label, first, last in active:
+    for label, first, last in record.active:
         if last - first + 1 < 2 * FINAL_SAMPLES:
             raise ValueError(f"the {label} run is too short")
         final = samples[last - FINAL_SAMPLES + 1:last + 1].mean()
@@ -121,7 +140,7 @@ def figures(data, period, vdd):
     if found["response_down_ff"] == 0:
         raise ValueError("the down response is zero")
     found["direction_ratio"] = found["response_up_ff"] / -found["response_down_ff"]
-    found["mass_excursion_v"] = excursion(data, falls, threshold)
+    found["mass_excursion_v"] = excursion(data, record.falls, vdd / 2)
     return found
 
 

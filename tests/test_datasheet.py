@@ -109,6 +109,19 @@ def test_timing(project):
     assert "gain" not in timing
 
 
+def test_self_test(project):
+    self_test = block(render()["doc/datasheet.rst"], "self-test")
+    assert "runs/array" not in self_test
+    assert list_row("self_test_up", "settled output change with self-test up", "39.75 to 66.25", "fF", "52.91",
+                    "61.2", "44.1", "44.1", "ff_hot", "schematic, array extracted") in self_test
+    assert "t_settle" not in self_test
+
+    edit("signoff/macro.toml", 'name = "self_test"\ndeck', 'name = "self_test_off"\ndeck')
+    edit("signoff/macro.toml", "self_test.response_up_ff", "self_test_off.response_up_ff")
+    with pytest.raises(ValueError, match="no row of the self-test benches"):
+        render()
+
+
 def test_records(project):
     records = block(render()["doc/datasheet.rst"], "records")
     assert "(ladder_full of 2026-12-21T09:30:00Z)" in records.strip().splitlines()[0]

@@ -19,6 +19,13 @@ Every figure comes from one sign-off run.
 old electrical figures
 .. end generated: electrical
 
+Self-test
+---------
+
+.. begin generated: self-test
+old self-test figures
+.. end generated: self-test
+
 Records
 -------
 

@@ -25,6 +25,18 @@ deck = "benches/dnl.sp"
 name = "phases"
 deck = "benches/phases.sp"
 
+[[bench]]
+name = "self_test"
+deck = "benches/self_test.sp"
+
+[[spec]]
+name = "self_test_up"
+figure = "self_test.response_up_ff"
+min = 39.75
+max = 66.25
+unit = "fF"
+about = "settled output change with self-test up"
+
 [[spec]]
 name = "t_settle"
 figure = "phases.t_settle_us"
