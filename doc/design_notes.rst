@@ -341,3 +341,71 @@ Phase edges on a 20 ns step
    corner on one core, and the bench runs at 15 points in every sign-off run. The step is kept, because the t_nov row keeps
    14 ns at its worst corner against an error of about 4 ns, and the model's delays enter only
    its settling time.
+
+Self-test
+---------
+
+The notes below come from ``signoff sim signoff/dowsecv.toml self_test`` and ``self_test_modes``
+at tt, from the sensor deck (``sensor``), and from decks of the phase generator alone that are not
+kept.
+
+Spring softening missing in AC
+   The first sensor element computed each plate's force from C_T and C_B read back through the
+   environment's deflection functions, whose inverse contains a square root. The operating point
+   was right (the 1.25 V gaps lengthened the 1 g deflection by 0.88 %), but the AC analysis put the
+   resonance at 5000 Hz with and without the sense voltages, because ngspice's derivative of the
+   nested function came out a quarter of its value. The force is now written from the displacement
+   directly, C_rest V^2 / (2 d0 gap^2), and the biased resonance reads 4978 Hz.
+
+Pass-gate latches flipped by the simulator
+   The first flip-flops were pass-gate master-slave latches with weak keepers. Clocked every
+   period with the pins held, they lost their state at about one clock edge in ten under
+   ngspice's trapezoidal rule on a 200 ns step. A 2 ns step or the gear method kept them, so the
+   fault was numerical: the rule rings on the logic's floating stack nodes, which reached 100 V
+   and more, and a latch node that the clock edge left lightly held fell into the other state
+   within one step. Static nand latches, clocked inverters and 100 fF on every latch node each
+   moved the failure without removing it. Alone, nand latches with 100 fF held under gear, but in
+   the whole macro one window in about twenty was still missing, and alone they had flipped at the
+   drain timer's trip, where the simulator takes one step of about 100 ns across the event. Each
+   stage now keeps its bit on 200 fF behind a pass gate and is rewritten in every period, so that
+   no node has two stable states, and the macro's configuration runs with ``method=gear``. With
+   both, every window of the self-test runs came as set. Gear moved the function bench's figures by less than
+   0.1 mV and took 30 % more time.
+
+Outputs that changed at clk falling
+   The slaves first followed the master while clk was low, so the direction changed at clk
+   falling, when the reference switch of the pulling plate also closes. A change of mode put a
+   single-step glitch on the return switch's gate. The masters now follow the pins from t_nov
+   after clk rises until clk falls and the slaves from t_settle after clk falls until clk rises,
+   so the outputs move only in the transfer half.
+
+A return glitch at the window's opening
+   The return switch was first enabled by the window's span less its guard, and the span rose two
+   gates before the guard fell, which closed the return switch for one step as the window opened.
+   The return is now enabled by clk, the drain timer and the delayed window alone
+   (clock · drained · not window_late), none of which moves at the opening.
+
+The window's end on a coarse step
+   The drain timer trips inside one simulator step of 80 to 150 ns, so the end of each pull fell
+   on that step and the pull lasted 3.26 to 3.44 us from period to period. The output then
+   wandered by about 0.5 % of the self-test step and never settled to 1 %. The self-test deck
+   holds its step to 25 ns, which costs about 40 % more time and leaves a wander of 0.05 mV.
+
+Force lost on the plate edges
+   Tied to vss and returned through 5, 15, 20 and 5 kohm (top pull, top return, bottom pull,
+   bottom return), the plates gave 48.4 fF up and -47.5 fF down against the 58 fF of an ideal
+   window. A plate moving through an RC edge loses force while its gap voltage differs from the
+   final one. The top plate's pull passes through the mass potential and costs about 2.5 time
+   constants of the window, its return about 0.5; the bottom plate's pull costs about 1.2 and its
+   return gains about 0.8. The resistors were retuned to 2.5, 10, 13 and 5 kohm, with the top
+   pull switch widened to 8 um so that it adds little to its resistor, which balances the two
+   plates and loses about 0.25 us of the 3.44 us window: 52.9 fF up, -52.7 fF down, a ratio of
+   1.004, with the mass within 0.16 V of vcom. The self-test rows are centred on 53 fF.
+
+A stored 1 that meant self-test on
+   The first dynamic flip-flop stored self-test on as 0 V on its slave. A stage that no pass gate
+   drives solves to 0 V in an operating point, so the loop bench, whose reset phase is a static
+   operating point, ran with the flip-flops reading self-test down: the bottom plate sat on its
+   5 kohm return resistor instead of its reference switch, and pm_reset read 84.5 degrees at tt
+   instead of 76.8. Each stage now stores the pin's level itself, so a floating stage reads
+   self-test off, at power-up as in an operating point, and pm_reset is 76.8 degrees again.

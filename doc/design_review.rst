@@ -6,7 +6,8 @@ worked from the specification, the plan and the locked limits alone. Each findin
 concrete failing case. The table keeps the case, its severity, the fix that was taken into the
 plan and the circuit, and the test or run that now covers it. A second reading of the plan added
 case 8, a reading of the first cut's netlists and waveforms added cases 9 to 15, and the work on
-the real-number model, its records and the trim's reliability added cases 16 to 22.
+the real-number model, its records and the trim's reliability added cases 16 to 22. A reading of
+the self-test plan against the landed netlists added cases 23 and 24.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +202,30 @@ the real-number model, its records and the trim's reliability added cases 16 to 
      - hides faults
      - Those comparisons use a relative tolerance only.
      - ``tests/test_noise.py``
+   * - 23
+     - Self-test up at tt: at the window's close the top plate returns from vss to vp and puts
+       75 pC on the summing node. The mass rises by about 1.6 V for about 0.24 us while the OTA's
+       470 uA sink takes it back, and with the mass off vcom the gaps carry the wrong voltages:
+       about 1.7 times the self-test force the wrong way, which costs up about 6 % and leaves the
+       two directions 5 to 8 % apart, with the sign of the imbalance.
+     - blocks self_test_directions
+     - Each plate is tied to vss and returned to its reference through a poly resistor (top 2.5
+       and 10 kohm, bottom 13 and 5 kohm), with a break-before-make gap of t_nov against its
+       reference switches on both edges, and its strong reference switch stays open until clk
+       falls. The resistors balance the force the two plates lose on their edges. At tt the mass
+       stays within 0.16 V of vcom and the directions agree to 0.4 %.
+     - ``self_test`` bench at every corner (self_test_up, self_test_down, self_test_directions,
+       self_test_excursion); once with the imbalance at -300 fF and at the crossings
+       (``make crossings``, doc/crossings.rst)
+   * - 24
+     - A level latch that takes the self-test pins at clk falling is transparent through the whole
+       reset half, which holds the whole window. self_test_down toggled 2 us into a window moves
+       the top plate off vss and the bottom plate onto it with no gap (about 3.7 mA from vp to
+       vss), and self_test falling there cuts the window to about 1.9 us.
+     - degrades coverage, breaks the sequence
+     - A master-slave flip-flop for each pin. The master follows the pin from t_nov after clk
+       rises until clk falls, the slave from t_settle after clk falls until clk rises, so a
+       window always sees the pins of the clk fall before its period.
+     - ``self_test_modes`` bench at every corner, pins toggled 2 us into windows and 5 ns from
+       each clk edge (self_test_windows, self_test_plates, self_test_gap);
+       ``tests/test_modes.py``

@@ -7,12 +7,16 @@ driven in antiphase between Vp = 3.75 V and Vn = 1.25 V, the proof mass sits on 
 of a charge amplifier, and a correlated double sampler takes the OTA output once after reset and
 once after charge transfer. The difference cancels the OTA offset, its 1/f noise and the charge
 injected by the reset switch. A 5-bit sign-magnitude offset trim and a 5-bit trim of the feedback
-capacitor are set by a Python trim procedure at 27 C.
+capacitor are set by a Python trim procedure at 27 C. With self_test set, the macro pulls the
+proof mass toward one plate in every period while it goes on converting, so that the sensor, its
+spring and the whole readout chain can be proved in service.
 
 ```
                  vp  vn                         ibias
                   |   |                           |
   clk --> phase_generator --phases--+             |
+  self_test,      |                 |             |
+  self_test_down  |                 |             |
                   |                 |             |
              excitation --top--> C_T \            |
               (offset[5])--bot--> C_B -- mass --(-) ota --+-- ota_out --> cds_sample_hold --> out --> ADC 2 pF
@@ -24,8 +28,8 @@ capacitor are set by a Python trim procedure at 27 C.
 
 | cell | contents |
 |---|---|
-| phase_generator | clock buffer, non-overlapping phases, settle and drain timers from mirrored bias currents into gate-oxide capacitors, each tripped one PMOS source-gate voltage below vdd |
-| excitation | plate drivers (PMOS to vp, NMOS to vn) and the offset-trim driver, whose phase follows offset[5] |
+| phase_generator | clock buffer, non-overlapping phases, settle and drain timers from mirrored bias currents into gate-oxide capacitors, each tripped one PMOS source-gate voltage below vdd; master-slave flip-flops for the self-test pins and the self-test window from 3 t_nov to t_drain |
+| excitation | plate drivers (PMOS to vp, NMOS to vn), the offset-trim driver, whose phase follows offset[5], and each plate's self-test pull to vss and return to its reference through poly resistors |
 | ota | NMOS-input telescopic cascode (210 uA tail, 180/7 input pair), PMOS common-source second stage, 25 pF Miller capacitor with a 0.8 kohm poly nulling resistor |
 | cap_array | C_f base (3.68 pF), gain bits of 34.1 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch; drawn in Magic (layout/cap_array.tcl) |
 | cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF) |
@@ -128,6 +132,18 @@ planted fault is the hold decode. Records too long for CI (linearity, frequency 
 after the trim, folded noise spectrum) are in doc/records with the date and command of their runs,
 and are summarised in doc/datasheet.rst.
 
+Self-test is measured on a bench sensor that moves (benches/sensor_mechanics.spi: proof mass,
+spring and damper as a mobility analogue, with the plates' electrostatic forces from the run's
+voltages), whose own deck checks it against its equations (the sensor rows). The self_test bench
+converts in one transient with self-test off, up, off and down and prints each direction's
+response in C_T - C_B, their ratio, the settling and the mass's excursion at the window edges.
+The self_test_modes bench toggles both pins inside windows and next to each clk edge and checks
+that windows stay whole, that at most one plate is tied to vss and that every vss-to-reference
+gap is at least 20 ns. A direction decode that reads self_test_down inverted is planted as a
+fault and fails self_test_up. The macro's configuration runs ngspice with the gear method,
+because under the trapezoidal rule the self-test flip-flops lost their state in simulation
+(doc/design_notes.rst).
+
 ## Use
 
 Tools: ngspice 45, Magic, Netgen, KLayout and Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with
@@ -166,8 +182,8 @@ a corner, run beside it.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level |
-| benches/ | ngspice decks, one per measurement, and the shared bench environment |
-| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, crossings page, model bench and runner, records, datasheet tables |
+| benches/ | ngspice decks, one per measurement, the shared bench environment, and the bench sensor, fixed and moving |
+| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, self-test and mode-change figures, crossings page, model bench and runner, records, datasheet tables |
 | model/ | real-number SystemVerilog model, its testbench for records and its self-checking testbench |
 | records/ | the configuration of the records' parameter runs, outside CI |
 | tests/ | unit tests of that code; tests/faults holds the planted faults |
