@@ -9,7 +9,6 @@ from .ngspice import SimulationError, read_values
 CODES = 32
 PROBE_FREQUENCY = 1e3
 OMEGA = 2 * math.pi * PROBE_FREQUENCY
-PHASE_PERIODS = 3
 
 
 def write_deck(path, title, header, netlist, root, fragment, environment=True, clock=False):
@@ -133,31 +132,48 @@ def ota(session):
     return found
 
 
+# periods of the phase deck: windows up, down and off after the first three clk rises
+PHASE_PERIODS = 4
+UP_PERIOD, DOWN_PERIOD, OFF_PERIOD = 1, 2, 3
+
 PHASE_EDGES = (
-    # name, clk edge, node, its edge
-    ("t_reset_open", "fall", "xdut.xcore.rst", "fall"),
-    ("t_settle", "fall", "xdut.xcore.clamp", "fall"),
-    ("t_swap", "fall", "xdut.xcore.pt", "rise"),
-    ("t_hold_open", "rise", "xdut.xcore.hold", "fall"),
-    ("t_return", "rise", "xdut.xcore.pr_b", "fall"),
-    ("t_reset_close", "rise", "xdut.xcore.rst", "rise"),
-    ("t_drain", "rise", "xdut.xcore.hold", "rise"),
+    # name, clk edge, node, its edge, period of the clk edge
+    ("t_reset_open", "fall", "xdut.xcore.rst", "fall", OFF_PERIOD),
+    ("t_settle", "fall", "xdut.xcore.clamp", "fall", OFF_PERIOD),
+    ("t_swap", "fall", "xdut.xcore.pt", "rise", OFF_PERIOD),
+    ("t_hold_open", "rise", "xdut.xcore.hold", "fall", OFF_PERIOD),
+    ("t_return", "rise", "xdut.xcore.pr_b", "fall", OFF_PERIOD),
+    ("t_reset_close", "rise", "xdut.xcore.rst", "rise", OFF_PERIOD),
+    ("t_drain", "rise", "xdut.xcore.hold", "rise", OFF_PERIOD),
+    ("t_top_release", "rise", "xdut.xcore.top_ref_b", "rise", UP_PERIOD),
+    ("t_top_pull", "rise", "xdut.xcore.top_pull", "rise", UP_PERIOD),
+    ("t_top_pull_end", "rise", "xdut.xcore.top_pull", "fall", UP_PERIOD),
+    ("t_top_return", "rise", "xdut.xcore.top_return_b", "fall", UP_PERIOD),
+    ("t_top_restore", "fall", "xdut.xcore.top_ref_b", "fall", UP_PERIOD),
+    ("t_bot_release", "rise", "xdut.xcore.bot_ref", "fall", DOWN_PERIOD),
+    ("t_bot_pull", "rise", "xdut.xcore.bot_pull", "rise", DOWN_PERIOD),
+    ("t_bot_pull_end", "rise", "xdut.xcore.bot_pull", "fall", DOWN_PERIOD),
+    ("t_bot_return", "rise", "xdut.xcore.bot_return", "rise", DOWN_PERIOD),
+    ("t_bot_restore", "fall", "xdut.xcore.bot_ref", "rise", DOWN_PERIOD),
 )
+EDGE_LEAD = 50e-9
 
 
-def phases(session, vdd, period):
-    """Delays from the start of each bench clock edge to the phases, in the last simulated period.
+def phases(session, vdd, period, low_time=None):
+    """Delays from the start of each bench clock edge to the phases and the self-test window's nets.
 
     The model's clk edge is the instant the bench clock's source starts to move, which is also what
     the bench's adc switches are timed from. The clock buffer trips before the clk pin reaches vdd/2,
-    so a delay read from vdd/2 can come out negative.
+    so a delay read from vdd/2 can come out negative. Each edge is read in its own period, the
+    window's in those that pull up and down and the others in the last, which pulls neither.
     """
-    nodes = sorted({node for _, _, node, _ in PHASE_EDGES})
+    low_time = period / 2 if low_time is None else low_time
+    nodes = sorted({node for _, _, node, _, _ in PHASE_EDGES})
     commands = ["save v(clk_source) " + " ".join(f"v({node})" for node in nodes),
                 f"tran 20n {PHASE_PERIODS * period:.6g}"]
-    start = (PHASE_PERIODS - 1) * period - 50e-9
-    for name, clk_edge, node, edge in PHASE_EDGES:
-        # the falling clk edge comes half a period after the rising one
+    for name, clk_edge, node, edge, index in PHASE_EDGES:
+        # the clock rises at the start of each period and falls low_time before its end
+        start = index * period + (period - low_time if clk_edge == "fall" else 0.0) - EDGE_LEAD
         start_level = 0.99 * vdd if clk_edge == "fall" else 0.01 * vdd
         commands.append(f"meas tran {name} trig v(clk_source) val={start_level:g} {clk_edge}=1 td={start:.6g} "
                         f"targ v({node}) val={vdd / 2:g} {edge}=1 td={start:.6g}")
@@ -168,7 +184,6 @@ def phases(session, vdd, period):
         if not 0 < value < period / 2:
             raise SimulationError(f"{name} came out {value:.4g} s, outside the clock's half period")
     return found
-
 
 
 def adc_release(session, swing=0.5):
@@ -186,3 +201,69 @@ def adc_release(session, swing=0.5):
     if moved < swing / 2:
         raise SimulationError(f"the island moved {moved:.4g} V for a {2 * swing:g} V swing of the ota side")
     return {"adc_capture_gain": (found[1][1] - found[-1][1]) / moved}
+
+
+# the plate deck's schedule, s
+PLATE_SCHEDULE = {"release": 1e-6, "pull_start": 1.1e-6, "pull_end": 4.6e-6, "return_start": 4.7e-6,
+                  "return_end": 8.6e-6}
+PLATE_STEP = 1e-9
+
+
+def edge_integral(start, target, mass, tau, duration):
+    """Integral of (v - mass)^2 over duration for v going from start toward target with tau."""
+    offset, amount = target - mass, start - target
+    return (offset * offset * duration + 2 * offset * amount * tau * -math.expm1(-duration / tau)
+            + amount * amount * tau / 2 * -math.expm1(-2 * duration / tau))
+
+
+def matched_time_constant(integral, start, target, mass, duration):
+    """The time constant whose exponential edge gives the same integral of (v - mass)^2.
+
+    The force of a plate goes with (v - mass)^2, so this is the edge that pulls as hard as the
+    simulated one. The edge must have settled well inside the duration.
+    """
+    low, high = duration * 1e-6, duration / 3
+
+    def error(tau):
+        return edge_integral(start, target, mass, tau, duration) - integral
+
+    if not math.isfinite(integral) or error(low) * error(high) > 0:
+        raise SimulationError(f"no exponential edge from {start:.4g} V to {target:.4g} V within {duration:.3g} s "
+                              f"gives an integral of {integral:.4g} V^2 s")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if error(low) * error(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def excitation(session, vp, vn, vcom):
+    """Time constants of each plate's pull to vss and return to its reference, matched in force."""
+    schedule = PLATE_SCHEDULE
+    commands = [f"alterparam {name}={value:g}" for name, value in schedule.items()]
+    commands += ["reset", "save v(top) v(bot) v(mass)",
+                 f"tran {PLATE_STEP:g} {schedule['return_end'] + 0.4e-6:.6g} 0 {PLATE_STEP:g}"]
+    names = []
+    for plate in ("top", "bot"):
+        commands.append(f"let {plate}_gap = (v({plate}) - v(mass))^2")
+        for edge, begin, end in (("pull", "pull_start", "pull_end"), ("return", "return_start", "return_end")):
+            integral, level = f"{plate}_{edge}_integral", f"{plate}_{edge}_start"
+            commands += [f"meas tran {integral} integ {plate}_gap from={schedule[begin]:g} to={schedule[end]:g}",
+                         f"echo {integral} = $&{integral}",
+                         f"meas tran {level} find v({plate}) at={schedule[begin]:g}",
+                         f"echo {level} = $&{level}"]
+            names += [integral, level]
+    commands.append("destroy all")
+    values = read_values(session.run(commands), names)
+
+    references = {"top": vp, "bot": vn}
+    found = {}
+    for plate in ("top", "bot"):
+        for edge, begin, end, target in (("pull", "pull_start", "pull_end", 0.0),
+                                         ("return", "return_start", "return_end", references[plate])):
+            found[f"tau_{plate}_{edge}"] = matched_time_constant(
+                values[f"{plate}_{edge}_integral"], values[f"{plate}_{edge}_start"], target, vcom,
+                schedule[end] - schedule[begin])
+    return found

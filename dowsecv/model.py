@@ -109,9 +109,10 @@ def agreement(model, transistors):
     return errors, max(abs(error) for error in errors.values())
 
 
-def block_parameters(folder, header, netlist, root, vdd, period):
+def block_parameters(folder, header, netlist, root, corner, period):
     """Every figure the model takes from the blocks, simulated at the run's corner."""
     found = {}
+    vdd = corner["vdd"]
     runs = (("array", "cap_array with its wiring", "array.spi", False, False, lambda s: blocks.array(s, vdd)),
             ("sample_hold", "cds_sample_hold with its wiring and the adc", "sample_hold.spi", True, False,
              blocks.sample_hold),
@@ -119,7 +120,9 @@ def block_parameters(folder, header, netlist, root, vdd, period):
              blocks.adc_release),
             ("ota", "ota open loop with its load", "ota.spi", True, False, blocks.ota),
             ("phases", "phase generator in the clocked macro", "phases.spi", True, True,
-             lambda s: blocks.phases(s, vdd, period)))
+             lambda s: blocks.phases(s, vdd, period)),
+            ("excitation", "excitation with its plate load", "excitation.spi", True, False,
+             lambda s: blocks.excitation(s, corner["vp"], corner["vn"], corner["vcom"])))
     for name, title, fragment, environment, clock, measure in runs:
         deck = os.path.join(folder, f"{name}.sp")
         blocks.write_deck(deck, f"dowsecv model parameters: {title}", header, netlist, root, fragment,
@@ -153,7 +156,7 @@ def main(argv=None):
     low_time = period / 2
 
     sensor_values = sensor(os.path.join(root, "benches", "sensor.spi"))
-    figures = block_parameters(folder, header, netlist, root, corner["vdd"], period)
+    figures = block_parameters(folder, header, netlist, root, corner, period)
     parameters = {name: corner[name] for name in ("vp", "vn", "vcom")}
     parameters["c_pad_mass"] = sensor_values["c_pad_mass"]
     parameters.update({name: value for name, value in figures.items() if name in icarus.PARAMETER_NAMES})
@@ -162,6 +165,10 @@ def main(argv=None):
     print(f"k_sample_hold = {figures['k_sample_hold']:.5f}")
     print(f"gbw_mhz = {figures['gbw'] * 1e-6:.4g}")
     print(f"a0_db = {20 * math.log10(figures['a0']):.2f}")
+    for plate in ("top", "bot"):
+        print(f"t_force_{plate}_us = {(figures[f't_{plate}_pull_end'] - figures[f't_{plate}_pull']) * 1e6:.4f}")
+        for edge in ("pull", "return"):
+            print(f"tau_{plate}_{edge}_ns = {figures[f'tau_{plate}_{edge}'] * 1e9:.2f}")
     if args.parameters_only:
         return 0
 

@@ -10,6 +10,7 @@ from dowsecv.ngspice import Session, SimulationError, read_values
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 VDD, VCOM = 5.0, 2.5
+PERIOD = 16e-6
 
 
 def number(text):
@@ -255,3 +256,98 @@ def test_ota_at_a_rail_fails():
     session = FakeSession(lambda analysis, state: {"v(drive)": VCOM + 2.48, "v(vcom)": VCOM})
     with pytest.raises(SimulationError, match="from vcom"):
         blocks.ota(session)
+
+
+# plate edges
+def test_edge_integral_known_answer():
+    tau, duration = 80e-9, 3.5e-6
+    times = [duration * index / 200000 for index in range(200001)]
+    levels = [(3.75 * math.exp(-time / tau) - 2.5) ** 2 for time in times]
+    numeric = sum((a + b) / 2 for a, b in zip(levels, levels[1:])) * duration / 200000
+    assert blocks.edge_integral(3.75, 0.0, 2.5, tau, duration) == pytest.approx(numeric, rel=1e-7)
+    # the pull costs 11.72 V^2 tau against a plate at vss from the start
+    assert 6.25 * duration - blocks.edge_integral(3.75, 0.0, 2.5, tau, duration) == pytest.approx(
+        11.71875 * tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, target", [(3.75, 0.0), (0.0, 3.75), (1.25, 0.0), (0.0, 1.25)])
+def test_matched_time_constant_round_trip(start, target):
+    for tau in (80e-9, 320e-9):
+        integral = blocks.edge_integral(start, target, 2.5, tau, 3.9e-6)
+        assert blocks.matched_time_constant(integral, start, target, 2.5, 3.9e-6) == pytest.approx(tau, rel=1e-9)
+
+
+def test_unmatched_edge_fails():
+    with pytest.raises(SimulationError, match="no exponential edge"):
+        blocks.matched_time_constant(6.25 * 3.5e-6 * 1.01, 3.75, 0.0, 2.5, 3.5e-6)
+    with pytest.raises(SimulationError, match="no exponential edge"):
+        blocks.matched_time_constant(float("nan"), 3.75, 0.0, 2.5, 3.5e-6)
+
+
+TAUS = {"tau_top_pull": 82e-9, "tau_top_return": 271e-9, "tau_bot_pull": 316e-9, "tau_bot_return": 154e-9}
+VP, VN = 3.75, 1.25
+
+
+def plate_circuit(taus=TAUS, missing=None):
+    """Integrals and starting levels of exponential edges with the given time constants."""
+    schedule = blocks.PLATE_SCHEDULE
+
+    def circuit(analysis, state):
+        vectors = {}
+        references = {"top": VP, "bot": VN}
+        for plate in ("top", "bot"):
+            start = references[plate] + 0.007
+            for edge, begin, end, target in (("pull", "pull_start", "pull_end", 0.0),
+                                             ("return", "return_start", "return_end", references[plate])):
+                duration = schedule[end] - schedule[begin]
+                vectors[f"{plate}_{edge}_start"] = start
+                vectors[f"{plate}_{edge}_integral"] = blocks.edge_integral(start, target, VCOM,
+                                                                           taus[f"tau_{plate}_{edge}"], duration)
+                start = target + (start - target) * math.exp(-duration / taus[f"tau_{plate}_{edge}"])
+        vectors.pop(missing, None)
+        return vectors
+    return circuit
+
+
+class PlateSession(FakeSession):
+    """The plate deck's meas lines name their figure; the fake gives it from the circuit."""
+
+    def run(self, commands):
+        lines = []
+        for command in commands:
+            self.commands.append(command)
+            words = command.split()
+            if words[0] == "tran":
+                self.vectors = self.circuit("tran", self.state)
+            elif words[0] == "echo" and "$&" in command:
+                value = self.vectors.get(command.split("$&")[1].strip())
+                if value is not None:
+                    lines.append(f"{words[1]} = {float(value)!r}\n")
+        return lines
+
+
+def test_plate_time_constants_from_the_edges():
+    found = blocks.excitation(PlateSession(plate_circuit()), VP, VN, VCOM)
+    assert found == pytest.approx(TAUS, rel=1e-9)
+
+
+def test_missing_plate_figure_stops_the_bench():
+    with pytest.raises(SimulationError, match="bot_return_integral"):
+        blocks.excitation(PlateSession(plate_circuit(missing="bot_return_integral")), VP, VN, VCOM)
+
+
+def test_phase_edges_are_read_in_their_own_periods():
+    times = {name: 1e-6 for name, *_ in blocks.PHASE_EDGES}
+    session = FakeSession(lambda analysis, state: dict(times))
+    assert blocks.phases(session, VDD, PERIOD) == times
+    measures = {command.split()[2]: command for command in session.commands if command.startswith("meas")}
+    expected = {"t_top_pull": ("rise", 1 * PERIOD - 50e-9, "top_pull", "rise"),
+                "t_top_restore": ("fall", 1.5 * PERIOD - 50e-9, "top_ref_b", "fall"),
+                "t_bot_release": ("rise", 2 * PERIOD - 50e-9, "bot_ref", "fall"),
+                "t_bot_restore": ("fall", 2.5 * PERIOD - 50e-9, "bot_ref", "rise"),
+                "t_drain": ("rise", 3 * PERIOD - 50e-9, "hold", "rise"),
+                "t_settle": ("fall", 3.5 * PERIOD - 50e-9, "clamp", "fall")}
+    for name, (clk_edge, start, node, edge) in expected.items():
+        assert (f"trig v(clk_source) val={4.95 if clk_edge == 'fall' else 0.05:g} {clk_edge}=1 td={start:.6g} "
+                f"targ v(xdut.xcore.{node}) val=2.5 {edge}=1 td={start:.6g}") in measures[name]
+    assert f"tran 20n {4 * PERIOD:.6g}" in session.commands[1]
