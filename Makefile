@@ -28,7 +28,7 @@ MODEL_CASES := $(wildcard tests/cases/model/*.parameters)
 model-test:
 	mkdir -p build/model
 	iverilog -g2012 -c model/sources.f -s tb_dowsecv_model -o build/model/tb_dowsecv_model.vvp \
-		model/tb_dowsecv_model.sv
+		model/sensor.sv model/tb_dowsecv_model.sv
 	vvp -n build/model/tb_dowsecv_model.vvp $(foreach case,$(MODEL_CASES),+$(basename $(notdir $(case)))=$(case))
 
 # the drawn array; magic reports a script error only by leaving the gds unwritten

@@ -10,6 +10,7 @@ from dowsecv.ngspice import SimulationError
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
 MODEL = os.path.join(ROOT, "model")
 RUN_SOURCE = os.path.join(MODEL, "run.sv")
+SENSOR_SOURCE = os.path.join(MODEL, "sensor.sv")
 TESTBENCH_SOURCE = os.path.join(MODEL, "tb_dowsecv_model.sv")
 
 SAMPLE = re.compile(r"^@@sample\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -58,23 +59,49 @@ def write_parameters(path, mapping):
         handle.writelines(lines)
 
 
-def write_stimulus(path, gain, offset, period, low_time, periods, c0, imbalance, steps=(), sine=None):
-    """steps are (time, deflection) pairs in time order; sine is (amplitude, frequency)."""
+MECHANICS = ("d0", "proof_mass", "resonance", "quality", "standard_gravity")
+MODES = {"off": 0, "up": 1, "down": -1}
+
+
+def write_stimulus(path, gain, offset, period, low_time, periods, c0, imbalance, steps=(), sine=None,
+                   mechanics=None, self_test=(), acceleration=()):
+    """steps are (time, deflection) pairs in time order; sine is (amplitude, frequency).
+
+    mechanics makes the sensor move: a mapping of MECHANICS. self_test holds (time, mode) pairs with
+    the modes of MODES, and acceleration (time, g) pairs, each in time order.
+    """
     if steps and sine:
         raise ModelError("a stimulus takes steps or a sine, not both")
+    if (self_test or acceleration) and not mechanics:
+        raise ModelError("self-test and acceleration need the moving sensor's mechanics")
     lines = [f"gain {int(gain)}\n", f"offset {int(offset)}\n", f"period {period!r}\n",
              f"low_time {low_time!r}\n", f"periods {int(periods)}\n", f"c0 {c0!r}\n",
              f"imbalance {imbalance!r}\n"]
     lines += [f"step {float(time)!r} {float(deflection)!r}\n" for time, deflection in steps]
     if sine:
         lines.append(f"sine {float(sine[0])!r} {float(sine[1])!r}\n")
+    if mechanics:
+        missing = [name for name in MECHANICS if name not in mechanics]
+        extra = sorted(set(mechanics) - set(MECHANICS))
+        if missing or extra:
+            raise ModelError(f"mechanics missing: {' '.join(missing) or 'none'}; unknown: {' '.join(extra) or 'none'}")
+        for name in MECHANICS:
+            value = float(mechanics[name])
+            if not math.isfinite(value) or value <= 0:
+                raise ModelError(f"the sensor's {name} must be positive and finite: {value}")
+            lines.append(f"{name} {value!r}\n")
+    for time, mode in self_test:
+        if mode not in MODES:
+            raise ModelError(f"unknown self-test mode {mode!r}")
+        lines.append(f"self_test {float(time)!r} {MODES[mode]}\n")
+    lines += [f"acceleration {float(time)!r} {float(value)!r}\n" for time, value in acceleration]
     with open(path, "w") as handle:
         handle.writelines(lines)
 
 
 def compile_model(output, sources=None, top="run"):
     """iverilog -g2012 of the model and its run testbench; returns the vvp program."""
-    sources = list(sources or MODEL_SOURCES + [RUN_SOURCE])
+    sources = list(sources or MODEL_SOURCES + [SENSOR_SOURCE, RUN_SOURCE])
     command = ["iverilog", "-g2012", "-I", MODEL, "-s", top, "-o", output] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -6,9 +6,13 @@ module dowsecv_model #(
   input logic clk,
   input logic [5:0] offset,
   input logic [4:0] gain,
+  input logic self_test, self_test_down,
   input real c_top, c_bot,
   output real out,
-  output wire reset, clamp, hold, transfer
+  output wire reset, clamp, hold, transfer,
+  output real mass,
+  output real top_start, top_target, top_tau, top_since,
+  output real bot_start, bot_target, bot_tau, bot_since
 );
 
   import dowsecv_parameters::*;
@@ -17,6 +21,9 @@ module dowsecv_model #(
   real vp, vn, vcom, c_array_total, c_pad_mass, a0, gbw, c_ota_in;
   real c_c, c_px, c_h, c_adc, r_clamp, adc_capture_gain;
   real t_reset_open, t_settle, t_swap, t_hold_open, t_return, t_reset_close, t_drain;
+  real t_top_release, t_top_pull, t_top_pull_end, t_top_return, t_top_restore;
+  real t_bot_release, t_bot_pull, t_bot_pull_end, t_bot_return, t_bot_restore;
+  real tau_top_pull, tau_top_return, tau_bot_pull, tau_bot_return;
   real c_f_code [0:31];
   real c_ofs_code [0:31];
 
@@ -97,11 +104,39 @@ module dowsecv_model #(
     t_return = value("t_return");
     t_reset_close = value("t_reset_close");
     t_drain = value("t_drain");
+    t_top_release = value("t_top_release");
+    t_top_pull = value("t_top_pull");
+    t_top_pull_end = value("t_top_pull_end");
+    t_top_return = value("t_top_return");
+    t_top_restore = value("t_top_restore");
+    t_bot_release = value("t_bot_release");
+    t_bot_pull = value("t_bot_pull");
+    t_bot_pull_end = value("t_bot_pull_end");
+    t_bot_return = value("t_bot_return");
+    t_bot_restore = value("t_bot_restore");
+    tau_top_pull = value("tau_top_pull");
+    tau_top_return = value("tau_top_return");
+    tau_bot_pull = value("tau_bot_pull");
+    tau_bot_return = value("tau_bot_return");
+    order("top", t_top_release, t_top_pull, t_top_pull_end, t_top_return);
+    order("bottom", t_bot_release, t_bot_pull, t_bot_pull_end, t_bot_return);
   end
 
+  // the plate leaves its reference, is pulled, floats and returns, in that order
+  task automatic order(input string plate, input real leaves, pulled, pull_end, returns);
+    if (!(leaves <= pulled && pulled < pull_end && pull_end <= returns))
+      $fatal(1, "the %s plate's self-test window is out of order: %.4g, %.4g, %.4g, %.4g s", plate,
+             leaves, pulled, pull_end, returns);
+  endtask
+
+  logic top_release, top_pull, top_return, bot_release, bot_pull, bot_return;
   phase_generator phases (
-    .clk, .t_reset_open, .t_settle, .t_swap, .t_hold_open, .t_return, .t_reset_close, .t_drain,
-    .reset, .clamp, .hold, .transfer
+    .clk, .self_test, .self_test_down,
+    .t_reset_open, .t_settle, .t_swap, .t_hold_open, .t_return, .t_reset_close, .t_drain,
+    .t_top_release, .t_top_pull, .t_top_pull_end, .t_top_return, .t_top_restore,
+    .t_bot_release, .t_bot_pull, .t_bot_pull_end, .t_bot_return, .t_bot_restore,
+    .reset, .clamp, .hold, .transfer,
+    .top_release, .top_pull, .top_return, .bot_release, .bot_pull, .bot_return
   );
 
   // The ota acts on the phases one delta after they are published and the sample-and-hold one
@@ -113,7 +148,15 @@ module dowsecv_model #(
   always @(sensed) sampled <= sensed;
 
   real top, bot, trim;
-  excitation plates (.transfer, .sign(offset[5]), .vp, .vn, .top, .bot, .trim);
+  excitation plates (
+    .transfer, .sign(offset[5]), .top_release, .top_pull, .top_return, .bot_release, .bot_pull,
+    .bot_return, .vp, .vn, .tau_top_pull, .tau_top_return, .tau_bot_pull, .tau_bot_return,
+    .top, .bot, .trim, .top_start, .top_target, .top_tau, .top_since,
+    .bot_start, .bot_target, .bot_tau, .bot_since
+  );
+
+  // the reset loop and the transfer's virtual ground hold the summing node at vcom
+  assign mass = vcom;
 
   real c_f, c_ofs, c_total;
   cap_array array (

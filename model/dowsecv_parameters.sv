@@ -2,7 +2,7 @@
 
 package dowsecv_parameters;
 
-  localparam int COUNT = 85;
+  localparam int COUNT = 99;
 
   // the python runner reads the same list
   string names [COUNT] =

@@ -11,5 +11,8 @@
   "c_array_total", "c_pad_mass", "a0", "gbw", "c_ota_in",
   "c_c", "c_px", "c_h", "c_adc", "r_clamp", "adc_capture_gain",
   "t_reset_open", "t_settle", "t_swap", "t_hold_open",
-  "t_return", "t_reset_close", "t_drain"
+  "t_return", "t_reset_close", "t_drain",
+  "t_top_release", "t_top_pull", "t_top_pull_end", "t_top_return", "t_top_restore",
+  "t_bot_release", "t_bot_pull", "t_bot_pull_end", "t_bot_return", "t_bot_restore",
+  "tau_top_pull", "tau_top_return", "tau_bot_pull", "tau_bot_return"
 }

@@ -27,8 +27,16 @@ def parameters(**changes):
     for code in range(32):
         values[f"c_f{code}"] = 3.7e-12 + 35e-15 * code + 0.4e-15 * (code % 4)
         values[f"c_ofs{code}"] = 20e-15 * code - 0.1e-15 * (code % 3)
+    values.update(WINDOW)
     values.update(changes)
     return values
+
+
+WINDOW = {"t_top_release": 120e-9, "t_top_pull": 160e-9, "t_top_pull_end": 3.5e-6, "t_top_return": 3.54e-6,
+          "t_top_restore": 10e-9, "t_bot_release": 125e-9, "t_bot_pull": 165e-9, "t_bot_pull_end": 3.51e-6,
+          "t_bot_return": 3.55e-6, "t_bot_restore": 12e-9, "tau_top_pull": 80e-9, "tau_top_return": 270e-9,
+          "tau_bot_pull": 320e-9, "tau_bot_return": 150e-9}
+MECHANICS = {"d0": 1.5e-6, "proof_mass": 3.2e-6, "resonance": 5e3, "quality": 0.7, "standard_gravity": 9.80665}
 
 
 def plates(imbalance, deflection):
@@ -55,17 +63,19 @@ def program(tmp_path_factory):
     return icarus.compile_model(str(tmp_path_factory.mktemp("model") / "run.vvp"))
 
 
-def simulate(tmp_path, program, values, gain=16, offset=0, periods=6, imbalance=0.0, steps=(), sine=None):
+def simulate(tmp_path, program, values, gain=16, offset=0, periods=6, imbalance=0.0, steps=(), sine=None,
+             **moving):
     icarus.write_parameters(tmp_path / "model.parameters", values)
     icarus.write_stimulus(tmp_path / "model.stimulus", gain, offset, PERIOD, LOW_TIME, periods, C0, imbalance,
-                          steps, sine)
+                          steps, sine, **moving)
     samples = icarus.run(program, tmp_path / "model.parameters", tmp_path / "model.stimulus")
     return [value - values["vcom"] for _, _, value in samples]
 
 
 def test_testbench_passes(tmp_path):
     testbench = icarus.compile_model(str(tmp_path / "tb.vvp"),
-                                     icarus.MODEL_SOURCES + [icarus.TESTBENCH_SOURCE], "tb_dowsecv_model")
+                                     icarus.MODEL_SOURCES + [icarus.SENSOR_SOURCE, icarus.TESTBENCH_SOURCE],
+                                     "tb_dowsecv_model")
     cases = sorted(glob.glob(os.path.join(CASES, "*.parameters")))
     arguments = [f"+{os.path.basename(case)[:-len('.parameters')]}={case}" for case in cases]
     result = subprocess.run(["vvp", "-n", testbench] + arguments, capture_output=True, text=True)
@@ -180,7 +190,7 @@ def test_write_parameters_refuses_incomplete_or_non_finite(tmp_path):
 
 
 def test_names_are_the_models(tmp_path):
-    assert len(icarus.PARAMETER_NAMES) == 85
+    assert len(icarus.PARAMETER_NAMES) == 99
     assert {f"c_f{code}" for code in range(32)} <= set(icarus.PARAMETER_NAMES)
     assert set(parameters()) == set(icarus.PARAMETER_NAMES)
 
@@ -219,12 +229,87 @@ def test_model_stops_on_a_bad_stimulus(tmp_path, program):
 
 def test_model_that_never_leaves_x_fails(tmp_path):
     sources = [source for source in icarus.MODEL_SOURCES if not source.endswith("dowsecv_model.sv")]
-    stand_in = icarus.compile_model(str(tmp_path / "x.vvp"),
-                                    sources + [os.path.join(CASES, "x_model.sv"), icarus.RUN_SOURCE])
+    stand_in = icarus.compile_model(str(tmp_path / "x.vvp"), sources + [os.path.join(CASES, "x_model.sv"),
+                                                                         icarus.SENSOR_SOURCE, icarus.RUN_SOURCE])
     icarus.write_parameters(tmp_path / "p", parameters())
     icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 3, C0, 0.0)
     with pytest.raises(ModelError, match="sample 1 is not finite"):
         icarus.run(stand_in, tmp_path / "p", tmp_path / "s")
+
+
+def test_gravity_on_the_moving_sensor_known_answer(tmp_path, program):
+    # 1.25 V on both gaps in both halves pulls nothing at rest but softens the spring
+    values = parameters()
+    spring = MECHANICS["proof_mass"] * (2 * math.pi * MECHANICS["resonance"]) ** 2
+    pull = C0 * 1.25 ** 2 / (2 * MECHANICS["d0"])
+    x = 0.0
+    for _ in range(100):
+        x = (MECHANICS["proof_mass"] * MECHANICS["standard_gravity"]
+             + pull * ((1 - x / MECHANICS["d0"]) ** -2 - (1 + x / MECHANICS["d0"]) ** -2)) / spring
+    difference = C0 / (1 - x / MECHANICS["d0"]) - C0 / (1 + x / MECHANICS["d0"])
+    assert difference == pytest.approx(267.3e-15, abs=0.1e-15)
+    output = simulate(tmp_path, program, values, periods=4, mechanics=MECHANICS, acceleration=[(0.0, 1.0)])
+    assert output == pytest.approx([ideal(values, 16, difference)] * 4, rel=0, abs=PRINTED)
+    pulled_down = simulate(tmp_path, program, values, periods=2, mechanics=MECHANICS, acceleration=[(0.0, -1.0)])
+    assert pulled_down[-1] == pytest.approx(-ideal(values, 16, difference), rel=0, abs=PRINTED)
+
+
+def test_self_test_pins_are_taken_at_clk_falling(tmp_path, program):
+    # set 2 us into the fourth and the fourteenth period, taken at their clk falls, read from the
+    # samples after them
+    values = parameters()
+    changes = [(3 * PERIOD + 2e-6, "up"), (13 * PERIOD + 2e-6, "down")]
+    output = simulate(tmp_path, program, values, periods=24, mechanics=MECHANICS, self_test=changes)
+    assert output[:4] == pytest.approx([0.0] * 4, rel=0, abs=PRINTED)
+    assert output[4] > 1e-3
+    assert 20e-3 < sum(output[11:14]) / 3 < 40e-3
+    assert output[13] == pytest.approx(output[12], rel=0, abs=0.5e-3)
+    assert output[14] < output[13] - 1e-3
+    assert -40e-3 < sum(output[21:24]) / 3 < -20e-3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("d0 1.5e-6\n", "needs all of d0"),
+    ("d0 1.5e-6\nproof_mass 3.2e-6\nresonance 5e3\nquality 0\nstandard_gravity 9.8\n", "must be positive"),
+    ("self_test 1e-5 1\n", "need the moving sensor"),
+    ("acceleration 0 1\n", "need the moving sensor"),
+    ("self_test 1e-5 2\n", "self-test mode must be"),
+    ("self_test 2e-5 1\nself_test 1e-5 0\n", "time order"),
+    ("acceleration 2e-5 1\nacceleration 2e-5 0\n", "time order"),
+    ("d0 1.5e-6\nd0 1.5e-6\n", "d0 is repeated"),
+])
+def test_model_stops_on_a_bad_moving_stimulus(tmp_path, program, text, message):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    (tmp_path / "s").write_text("gain 16\noffset 0\nperiod 16e-6\nlow_time 8e-6\nperiods 3\nc0 20e-12\n"
+                                "imbalance 0\n" + text)
+    with pytest.raises(ModelError, match=message):
+        icarus.run(program, tmp_path / "p", tmp_path / "s")
+
+
+def test_window_out_of_order_is_refused(tmp_path, program):
+    with pytest.raises(ModelError, match="bottom plate's self-test window is out of order"):
+        simulate(tmp_path, program, parameters(t_bot_pull_end=100e-9), periods=2)
+
+
+def test_clock_shorter_than_the_window_is_refused(tmp_path, program):
+    icarus.write_parameters(tmp_path / "p", parameters())
+    icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, 14e-6, 4, C0, 0.0, mechanics=MECHANICS,
+                          self_test=[(1e-6, "down")])
+    with pytest.raises(ModelError, match="before the self-test window has returned"):
+        icarus.run(program, tmp_path / "p", tmp_path / "s")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"mechanics": {**MECHANICS, "d0": 0.0}}, "d0 must be positive"),
+    ({"mechanics": {key: value for key, value in MECHANICS.items() if key != "quality"}}, "missing: quality"),
+    ({"mechanics": {**MECHANICS, "mass": 1.0}}, "unknown: mass"),
+    ({"mechanics": MECHANICS, "self_test": [(0.0, "sideways")]}, "unknown self-test mode"),
+    ({"self_test": [(0.0, "up")]}, "need the moving sensor"),
+    ({"acceleration": [(0.0, 1.0)]}, "need the moving sensor"),
+])
+def test_write_stimulus_refuses_a_bad_moving_sensor(tmp_path, changes, message):
+    with pytest.raises(ModelError, match=message):
+        icarus.write_stimulus(tmp_path / "s", 16, 0, PERIOD, LOW_TIME, 3, C0, 0.0, **changes)
 
 
 GOOD = ["@@sample 1 1.600000000e-05 2.987909243e+00", "@@sample 2 3.200000000e-05 2.012090757e+00", "@@done"]

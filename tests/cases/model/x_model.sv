@@ -7,9 +7,13 @@ module dowsecv_model #(
   input logic clk,
   input logic [5:0] offset,
   input logic [4:0] gain,
+  input logic self_test, self_test_down,
   input real c_top, c_bot,
   output real out,
-  output wire reset, clamp, hold, transfer
+  output wire reset, clamp, hold, transfer,
+  output real mass,
+  output real top_start, top_target, top_tau, top_since,
+  output real bot_start, bot_target, bot_tau, bot_since
 );
 
   assign out = $bitstoreal(64'bx);
@@ -17,5 +21,6 @@ module dowsecv_model #(
   assign clamp = 1'bx;
   assign hold = ~clk;
   assign transfer = 1'bx;
+  assign mass = 2.5;
 
 endmodule
