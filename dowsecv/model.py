@@ -1,5 +1,6 @@
 """Model bench: block simulations give the real-number model its parameters, and the model's
-sensitivity is compared with a transistor transient of the whole macro at gain codes 0 and 31."""
+sensitivity is compared with a transistor transient of the whole macro at gain codes 0 and 31, and
+its self-test response with one on the sensor that moves at mid-scale codes."""
 
 import argparse
 import math
@@ -17,6 +18,13 @@ DWELL = 4                     # periods a level
 STEP_DELAY = 2e-6             # into the reset half, like the function bench
 STEP_EDGE = 100e-9
 
+# self-test periods off, up and down, with the pins changed early in a reset half
+OFF_PERIODS, UP_PERIODS, DOWN_PERIODS = 6, 18, 18
+PIN_DELAY = 2e-6
+PIN_EDGE = 20e-9
+SETTLED_SAMPLES = 3
+SELF_TEST_STEP = 25e-9
+
 
 def sensor(path):
     """c0, imbalance and the summing node's pad of the bench sensor, which the model shares."""
@@ -31,6 +39,20 @@ def sensor(path):
     if not match:
         raise SimulationError(f"{path} gives no pad capacitor on mass")
     found["c_pad_mass"] = spice_number(match.group(1))
+    return found
+
+
+def mechanics(path):
+    """d0, proof_mass, resonance, quality and standard_gravity of the sensor that moves."""
+    text = open(path).read()
+    found = {}
+    for name in icarus.MECHANICS:
+        match = re.search(rf"^\.param\b.*\b{name}=(\S+)", text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"{path} gives no {name}")
+        found[name] = spice_number(match.group(1))
+        if found[name] <= 0:
+            raise SimulationError(f"{path} gives {name} = {found[name]:g}, not a positive value")
     return found
 
 
@@ -109,6 +131,77 @@ def agreement(model, transistors):
     return errors, max(abs(error) for error in errors.values())
 
 
+def self_test_changes(period, off=OFF_PERIODS, up=UP_PERIODS):
+    """(time, mode) of the self-test pins: off for the first samples, then up, then down."""
+    return [((off - 1) * period + PIN_DELAY, "up"), ((off + up - 1) * period + PIN_DELAY, "down")]
+
+
+def self_test_periods(off=OFF_PERIODS, up=UP_PERIODS, down=DOWN_PERIODS):
+    return off + up + down
+
+
+def self_test_pwl(period, vdd):
+    """pwl sources of self_test and self_test_down for the changes of self_test_changes."""
+    levels = {"off": (0, 0), "up": (vdd, 0), "down": (vdd, vdd)}
+    words = ([f"0 {levels['off'][0]:g}"], [f"0 {levels['off'][1]:g}"])
+    mode = "off"
+    for time, new in self_test_changes(period):
+        for pin in (0, 1):
+            words[pin].append(f"{time:.6g} {levels[mode][pin]:g} {time + PIN_EDGE:.6g} {levels[new][pin]:g}")
+        mode = new
+    return ["vself_test self_test 0 pwl(" + " ".join(words[0]) + ")",
+            "vself_test_down self_test_down 0 pwl(" + " ".join(words[1]) + ")"]
+
+
+def self_test_responses(samples, off=OFF_PERIODS, up=UP_PERIODS, down=DOWN_PERIODS):
+    """Settled change of the held output with self-test up and down from the last samples with it off.
+
+    samples maps n to the sample held at the n-th clk rise. The pins change early in the period that
+    ends with a mode's last sample and are taken at its clk fall, so the next mode's first window
+    follows that sample and reaches the one after it.
+    """
+    ends = {"off": off, "up": off + up, "down": off + up + down}
+    missing = [n for end in ends.values() for n in range(end - SETTLED_SAMPLES + 1, end + 1) if n not in samples]
+    if missing:
+        raise SimulationError(f"no held sample at periods {missing}")
+    settled = {mode: sum(samples[n] for n in range(end - SETTLED_SAMPLES + 1, end + 1)) / SETTLED_SAMPLES
+               for mode, end in ends.items()}
+    return {mode: settled[mode] - settled["off"] for mode in ("up", "down")}
+
+
+def self_test_agreement(model, transistors):
+    """Error of the model's self-test responses in percent of the transistors', and the worst magnitude."""
+    if set(transistors) != {"up", "down"} or set(model) != {"up", "down"}:
+        raise SimulationError(f"self-test responses of {sorted(model)} and {sorted(transistors)}, not up and down")
+    for mode, value in transistors.items():
+        if not math.isfinite(value) or value == 0:
+            raise SimulationError(f"the transistors' self-test response {mode} is {value:g} V")
+    errors = {mode: (model[mode] / transistors[mode] - 1) * 100 for mode in ("up", "down")}
+    return errors, max(abs(error) for error in errors.values())
+
+
+def transistor_self_test(session, period):
+    """Held samples of the macro on the sensor that moves, self-test off, up and down."""
+    periods = self_test_periods()
+    names = [f"held{n}" for n in range(1, periods + 1)]
+    commands = ["save v(adc)", f"tran 200n {periods * period + 40e-9:.6g} 0 {SELF_TEST_STEP:g}"]
+    for n, name in enumerate(names, 1):
+        commands += [f"meas tran {name} find v(adc) at={n * period + 20e-9:.6g}", f"echo {name} = $&{name}"]
+    commands.append("destroy all")
+    values = read_values(session.run(commands), names)
+    return {n: values[name] for n, name in enumerate(names, 1)}
+
+
+def model_self_test(folder, parameters, sensor_values, mechanics_values, period, low_time, gain=MID_GAIN):
+    program = icarus.compile_model(os.path.join(folder, "model.vvp"))
+    stimulus = os.path.join(folder, "stimulus_self_test.txt")
+    icarus.write_stimulus(stimulus, gain=gain, offset=0, period=period, low_time=low_time,
+                          periods=self_test_periods(), c0=sensor_values["c0"],
+                          imbalance=sensor_values["imbalance"], mechanics=mechanics_values,
+                          self_test=self_test_changes(period))
+    return {n: value for n, _, value in icarus.run(program, parameters, stimulus)}
+
+
 def block_parameters(folder, header, netlist, root, corner, period):
     """Every figure the model takes from the blocks, simulated at the run's corner."""
     found = {}
@@ -156,6 +249,7 @@ def main(argv=None):
     low_time = period / 2
 
     sensor_values = sensor(os.path.join(root, "benches", "sensor.spi"))
+    mechanics_values = mechanics(os.path.join(root, "benches", "sensor_mechanics.spi"))
     figures = block_parameters(folder, header, netlist, root, corner, period)
     parameters = {name: corner[name] for name in ("vp", "vn", "vcom")}
     parameters["c_pad_mass"] = sensor_values["c_pad_mass"]
@@ -173,16 +267,26 @@ def main(argv=None):
         return 0
 
     model = model_sensitivities(folder, path, sensor_values, period, low_time, COMPARED_CODES + (MID_GAIN,))
+    model_samples = model_self_test(folder, path, sensor_values, mechanics_values, period, low_time)
+    model_responses = self_test_responses(model_samples)
+
+    includes = [f".include {header}", f".include {netlist}", f".include {root}/cells/dowsecv.spice",
+                f".include {root}/benches/environment.spi", f".include {root}/benches/clock.spi"]
     deck = os.path.join(folder, "macro.sp")
     with open(deck, "w") as text:
-        text.write("\n".join([
-            "dowsecv model bench: the macro at the compared gain codes",
-            f".include {header}", f".include {netlist}", f".include {root}/cells/dowsecv.spice",
-            f".include {root}/benches/environment.spi", f".include {root}/benches/clock.spi",
-            f"vdeflection deflection 0 {deflection_pwl(period)}",
-            f".include {root}/benches/model/macro.spi", ".end", ""]))
+        text.write("\n".join(["dowsecv model bench: the macro at the compared gain codes", *includes,
+                              f"vdeflection deflection 0 {deflection_pwl(period)}",
+                              f".include {root}/benches/model/macro.spi", ".end", ""]))
     with open(os.path.join(folder, "macro.log"), "w") as log, Session(deck, log=log) as session:
         transistors = transistor_sensitivities(session, period, COMPARED_CODES)
+
+    deck = os.path.join(folder, "self_test.sp")
+    with open(deck, "w") as text:
+        text.write("\n".join(["dowsecv model bench: self-test of the macro on the sensor that moves", *includes,
+                              f".include {root}/benches/sensor_mechanics.spi", *self_test_pwl(period, corner["vdd"]),
+                              f".include {root}/benches/model/self_test.spi", ".end", ""]))
+    with open(os.path.join(folder, "self_test.log"), "w") as log, Session(deck, log=log) as session:
+        transistor_responses = self_test_responses(transistor_self_test(session, period))
 
     errors, worst = agreement(model, transistors)
     for code in COMPARED_CODES:
@@ -191,6 +295,13 @@ def main(argv=None):
         print(f"error_code{code}_pct = {errors[code]:.3f}")
     print(f"sensitivity_code16_mv_per_pf = {model[MID_GAIN] * 1e-9:.3f}")
     print(f"sensitivity_error_pct = {worst:.3f}")
+
+    self_test_errors, self_test_worst = self_test_agreement(model_responses, transistor_responses)
+    for mode in ("up", "down"):
+        print(f"transistor_self_test_{mode}_mv = {transistor_responses[mode] * 1e3:.3f}")
+        print(f"model_self_test_{mode}_mv = {model_responses[mode] * 1e3:.3f}")
+        print(f"self_test_error_{mode}_pct = {self_test_errors[mode]:.3f}")
+    print(f"self_test_error_pct = {self_test_worst:.3f}")
     return 0
 
 

@@ -258,6 +258,100 @@ def test_ota_at_a_rail_fails():
         blocks.ota(session)
 
 
+# sensor that moves
+def test_mechanics_from_the_bench_sensor():
+    path = os.path.join(os.path.dirname(__file__), os.pardir, "benches", "sensor_mechanics.spi")
+    assert model.mechanics(path) == pytest.approx({"d0": 1.5e-6, "proof_mass": 3.2e-6, "resonance": 5e3,
+                                                   "quality": 0.7, "standard_gravity": 9.80665}, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param d0=1.5u proof_mass=3.2e-6 resonance=5k\n.param standard_gravity=9.80665\n", "no quality"),
+    (".param d0=1.5u proof_mass=3.2e-6 resonance=5k quality={q}\n.param standard_gravity=9.80665\n",
+     "cannot read"),
+    (".param d0=0 proof_mass=3.2e-6 resonance=5k quality=0.7\n.param standard_gravity=9.80665\n",
+     "d0 = 0"),
+    (".param d0=1.5u proof_mass=3.2e-6 angular_resonance=5k quality=0.7\n.param standard_gravity=9.80665\n",
+     "no resonance"),
+])
+def test_mechanics_missing_or_garbled(tmp_path, text, message):
+    path = tmp_path / "sensor_mechanics.spi"
+    path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        model.mechanics(str(path))
+
+
+# self-test comparison
+def test_self_test_pins_change_early_in_the_period_before_each_mode():
+    (up_time, up), (down_time, down) = model.self_test_changes(PERIOD)
+    assert (up, down) == ("up", "down")
+    assert up_time == pytest.approx((model.OFF_PERIODS - 1) * PERIOD + 2e-6, rel=1e-12)
+    assert down_time == pytest.approx((model.OFF_PERIODS + model.UP_PERIODS - 1) * PERIOD + 2e-6, rel=1e-12)
+    assert model.self_test_periods() == 42
+    enabled, downward = model.self_test_pwl(PERIOD, VDD)
+    assert enabled == (f"vself_test self_test 0 pwl(0 0 {up_time:.6g} 0 {up_time + 20e-9:.6g} 5 "
+                       f"{down_time:.6g} 5 {down_time + 20e-9:.6g} 5)")
+    assert downward == (f"vself_test_down self_test_down 0 pwl(0 0 {up_time:.6g} 0 {up_time + 20e-9:.6g} 0 "
+                        f"{down_time:.6g} 0 {down_time + 20e-9:.6g} 5)")
+
+
+def self_test_samples(off=6, up=18, down=18, baseline=2.4, rise=0.03, fall=-0.029):
+    """First-order steps: off at baseline, then up, then down, each reaching 0.8 of the way per period."""
+    samples, level = {}, 0.0
+    for n in range(1, off + up + down + 1):
+        target = 0.0 if n <= off else rise if n <= off + up else fall
+        level = target + (level - target) * 0.2
+        samples[n] = baseline + level
+    return samples
+
+
+def test_self_test_responses_known_answer():
+    responses = model.self_test_responses(self_test_samples())
+    assert responses["up"] == pytest.approx(0.03, rel=1e-9)
+    assert responses["down"] == pytest.approx(-0.029, rel=1e-9)
+
+
+def test_self_test_responses_read_the_last_samples_of_each_mode():
+    samples = self_test_samples()
+    samples[6] += 3e-3
+    samples[24] += 3e-3
+    responses = model.self_test_responses(samples)
+    assert responses["up"] == pytest.approx(0.03, rel=1e-9)
+    assert responses["down"] == pytest.approx(-0.030, rel=1e-9)
+
+
+def test_self_test_responses_need_every_settled_sample():
+    samples = self_test_samples()
+    del samples[41]
+    with pytest.raises(SimulationError, match=r"\[41\]"):
+        model.self_test_responses(samples)
+
+
+def test_self_test_worst_error_in_either_order():
+    transistors = {"up": 0.024, "down": -0.0235}
+    high_first = {"up": 0.024 * 1.04, "down": -0.0235 * 0.99}
+    low_first = {"up": 0.024 * 0.99, "down": -0.0235 * 1.04}
+    for estimate in (high_first, low_first):
+        errors, worst = model.self_test_agreement(estimate, transistors)
+        assert worst == pytest.approx(4.0)
+    errors, _ = model.self_test_agreement(high_first, transistors)
+    assert errors == pytest.approx({"up": 4.0, "down": -1.0})
+    swapped = {"up": 0.0235, "down": -0.024}
+    assert model.self_test_agreement(swapped, transistors)[1] == pytest.approx(2.1276596, rel=1e-6)
+    reversed_model = {"up": -0.024, "down": 0.0235}
+    assert model.self_test_agreement(reversed_model, transistors)[1] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("transistors, message", [
+    ({"up": 0.0, "down": -0.02}, "up is 0"),
+    ({"up": 0.02}, "not up and down"),
+    ({"up": 0.02, "down": float("nan")}, "down is nan"),
+])
+def test_self_test_agreement_refuses_a_missing_or_zero_response(transistors, message):
+    with pytest.raises(SimulationError, match=message):
+        model.self_test_agreement({"up": 0.02, "down": -0.02}, transistors)
+
+
 # plate edges
 def test_edge_integral_known_answer():
     tau, duration = 80e-9, 3.5e-6
@@ -351,3 +445,18 @@ def test_phase_edges_are_read_in_their_own_periods():
         assert (f"trig v(clk_source) val={4.95 if clk_edge == 'fall' else 0.05:g} {clk_edge}=1 td={start:.6g} "
                 f"targ v(xdut.xcore.{node}) val=2.5 {edge}=1 td={start:.6g}") in measures[name]
     assert f"tran 20n {4 * PERIOD:.6g}" in session.commands[1]
+
+
+def test_transistor_self_test_reads_each_held_sample():
+    session = FakeSession(lambda analysis, state: {"v(adc)": 2.52})
+    samples = model.transistor_self_test(session, PERIOD)
+    assert samples == {n: 2.52 for n in range(1, 43)}
+    times = [float(command.split("at=")[1]) for command in session.commands if command.startswith("meas")]
+    assert times == pytest.approx([n * PERIOD + 20e-9 for n in range(1, 43)], rel=1e-6)
+    assert f"tran 200n {42 * PERIOD + 40e-9:.6g} 0 2.5e-08" in session.commands
+
+
+def test_transistor_self_test_with_a_lost_sample_fails():
+    session = FakeSession(lambda analysis, state: {})
+    with pytest.raises(SimulationError, match="held1"):
+        model.transistor_self_test(session, PERIOD)
