@@ -130,9 +130,9 @@ parameter_command = signoff sim $(RECORD_CONFIG) parameters $(call point_argumen
 RECORD_INPUTS := $(RECORD_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice \
 	benches/*.spi benches/model/*.spi) dowsecv/model.py dowsecv/blocks.py dowsecv/icarus.py
 
-.PHONY: records record-linearity record-frequency record-drift
+.PHONY: records record-linearity record-frequency record-drift record-self-test
 
-records: record-linearity record-frequency record-drift record-noise
+records: record-linearity record-frequency record-drift record-self-test record-noise
 
 # a failed run is recorded with its exit status, and the record then says that it failed
 $(RECORD_RUNS)/%.run: $(RECORD_INPUTS)
@@ -152,6 +152,10 @@ record-frequency: $(RECORD_RUNS)/tt.run
 record-drift: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,$(DRIFT_POINTS)))
 	$(PYTHON) -m dowsecv.records drift --runs $(RECORD_RUNS)
 	$(PYTHON) -m dowsecv.records plots drift
+
+record-self-test: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,tt ss_cold ff_hot))
+	$(PYTHON) -m dowsecv.records self_test --runs $(RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records plots self_test
 
 # folded noise spectrum at the three corners, outside CI
 NOISE_RECORD_CORNERS := tt ss_cold ff_hot

@@ -1,6 +1,6 @@
-"""Records too long for CI: linearity, frequency response, drift and the folded noise spectrum.
+"""Records too long for CI: linearity, frequency response, drift, self-test and the folded noise spectrum.
 
-The first three run the real-number model with parameters that the model bench's block simulations
+The first four run the real-number model with parameters that the model bench's block simulations
 produced at each stated point. The noise spectrum comes from the noise bench's .noise run, weighted
 and folded like its figure, and is an estimate for the same reason.
 """
@@ -18,8 +18,9 @@ import numpy as np
 
 from . import icarus, noise
 from .ladder import fit_ladder
-from .model import sensor
+from .model import MID_GAIN, SETTLED_SAMPLES, mechanics, self_test_changes, self_test_responses, sensor
 from .ngspice import SimulationError
+from .selftest import settling
 from .trim import trim
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
@@ -32,6 +33,11 @@ SINE_AMPLITUDE = 1e-12
 TEMPERATURES = (-40, -15, 0, 27, 50, 75, 100, 125)
 SUPPLIES = (4.5, 5.0, 5.5)
 NOISE_OUTPUTS = np.geomspace(10, 31.25e3, 60)
+SELF_TEST_SPAN = 2e-3
+SELF_TEST_OFF = 6
+SETTLE_BAND = 0.01
+SETTLE_LIMIT = 30
+DIRECTION_LIMIT = 0.05
 
 
 def parameter_file(folder):
@@ -72,16 +78,19 @@ class Model:
         self.period = period
         self.low_time = period / 2 if low_time is None else low_time
         self.sensor = sensor(os.path.join(ROOT, "benches", "sensor.spi"))
+        self.mechanics = mechanics(os.path.join(ROOT, "benches", "sensor_mechanics.spi"))
         self.count = 0
         os.makedirs(folder, exist_ok=True)
         self.program = icarus.compile_model(os.path.join(folder, "model.vvp"))
 
-    def run(self, gain, offset, periods, steps=(), sine=None):
+    def run(self, gain, offset, periods, steps=(), sine=None, self_test=None):
+        """self_test, (time, mode) pairs, puts the model on the sensor that moves."""
         self.count += 1
         stimulus = os.path.join(self.folder, f"stimulus{self.count}.txt")
         icarus.write_stimulus(stimulus, gain=gain, offset=offset, period=self.period, low_time=self.low_time,
                               periods=periods, c0=self.sensor["c0"], imbalance=self.sensor["imbalance"],
-                              steps=steps, sine=sine)
+                              steps=steps, sine=sine, mechanics=self.mechanics if self_test is not None else None,
+                              self_test=self_test or ())
         samples = icarus.run(self.program, self.parameters, stimulus)
         return {n: value - self.values["vcom"] for n, _, value in samples}, {n: time for n, time, _ in samples}
 
@@ -224,8 +233,8 @@ def model_trim(point):
 
 TRIM_POINT = {"tt": "tt", "ss_cold": "ss_cold_trim", "ff_hot": "ff_hot_trim"}
 MODEL_SOURCE = ("real-number model (model/, Icarus) with parameters from the model bench's block simulations "
-                "(schematic blocks, cap_array extracted) at each stated point; the trim procedure of the "
-                "product run on the model at 27 C and 5.0 V")
+                "(schematic blocks, cap_array extracted) at each stated point")
+TRIM_SOURCE = "the trim procedure of the product run on the model at 27 C and 5.0 V"
 
 
 def linearity(runs, scratch):
@@ -319,6 +328,68 @@ def drift(runs, scratch):
     return rows, summary, max(dates), status, ok
 
 
+def step_figures(samples, off, up, down):
+    """Baseline, settled responses, overshoot and settling of the self-test's steps up and then down.
+
+    The overshoot is read against each step's own size; the settling counts samples from a mode's
+    first until every later one stays within SETTLE_BAND of its response, as the self-test bench does.
+    """
+    responses = self_test_responses(samples, off, up, down)
+    count = off + up + down
+    values = np.array([samples[n] for n in range(1, count + 1)])
+    baseline = float(np.mean(values[off - SETTLED_SAMPLES:off]))
+    found = {"baseline": baseline, "direction_ratio": responses["up"] / -responses["down"]}
+    for mode, first, last, before in (("up", off, off + up - 1, 0.0),
+                                      ("down", off + up, count - 1, responses["up"])):
+        final = responses[mode]
+        step = final - before
+        run = values[first:last + 1] - baseline
+        found[f"response_{mode}"] = final
+        found[f"overshoot_{mode}"] = max(0.0, float(np.max((run - final) * np.sign(step)))) / abs(step)
+        found[f"settling_{mode}"] = settling(values[:last + 1] - baseline, first, final, final, SETTLE_BAND)
+    return found
+
+
+def self_test_held(found):
+    """Both directions within DIRECTION_LIMIT of each other, and the slower settled within SETTLE_LIMIT."""
+    return (abs(found["direction_ratio"] - 1) <= DIRECTION_LIMIT
+            and max(found["settling_up"], found["settling_down"]) <= SETTLE_LIMIT)
+
+
+def self_test_step(runs, scratch):
+    rows, summary, dates, missed = [], [], [], []
+    for corner in CORNERS:
+        point = Point(runs, corner, scratch)
+        dates.append(point.date)
+        model = point.model
+        sensitivity, _ = model.sensitivity(MID_GAIN, 0)
+        count = round(SELF_TEST_SPAN / model.period)
+        up = (count - SELF_TEST_OFF) // 2
+        down = count - SELF_TEST_OFF - up
+        samples, times = model.run(MID_GAIN, 0, count, self_test=self_test_changes(model.period, SELF_TEST_OFF, up))
+        found = step_figures(samples, SELF_TEST_OFF, up, down)
+        for n in range(1, count + 1):
+            mode = "off" if n <= SELF_TEST_OFF else "up" if n <= SELF_TEST_OFF + up else "down"
+            change = samples[n] - found["baseline"]
+            rows.append([corner, n, f"{times[n] * 1e6:.3f}", mode, f"{change * 1e3:.4f}",
+                         f"{change / sensitivity * 1e15:.3f}"])
+        summary.append(["sensitivity, still sensor", corner, f"{sensitivity * 1e-9:.3f}", "mV/pF"])
+        for mode in ("up", "down"):
+            response = found[f"response_{mode}"]
+            summary += [[f"response {mode}", corner, f"{response * 1e3:.3f}", "mV"],
+                        [f"response {mode}", corner, f"{response / sensitivity * 1e15:.2f}", "fF"],
+                        [f"overshoot {mode}", corner, f"{found[f'overshoot_{mode}'] * 100:.2f}", "% of step"],
+                        [f"settling {mode}", corner, found[f"settling_{mode}"], "periods"]]
+        summary.append(["up over down", corner, f"{found['direction_ratio']:.4f}", ""])
+        if not self_test_held(found):
+            missed.append(corner)
+    status = (f"the two directions within {DIRECTION_LIMIT:.0%} of each other and settled to "
+              f"{SETTLE_BAND:.0%} within {SETTLE_LIMIT} periods at every corner" if not missed else
+              f"direction ratio or settling outside {DIRECTION_LIMIT:.0%} and {SETTLE_LIMIT} periods at "
+              f"{', '.join(missed)}")
+    return rows, summary, max(dates), status, not missed
+
+
 def drift_name(temperature, supply):
     return f"drift_{temperature:g}_{supply:g}"
 
@@ -334,14 +405,23 @@ RECORDS = {
               "sensitivity and offset after the 27 C, 5.0 V trim, tt process; the model has no charge "
               "injection, so its offset is the residual of the trim's code alone and the transistors' "
               "offset at the crossings (doc/crossings.rst) is the binding one"),
+    "self_test": (self_test_step, ["corner", "period", "time_us", "mode", "out_mv", "deflection_ff"],
+                  "self-test step response over 2 ms on the bench's sensor that moves, off, up, then down, "
+                  "mid-scale codes (gain 16, offset 0); out_mv is the held output less its mean over the "
+                  "last three samples with self-test off, and deflection_ff that over the model's sensitivity "
+                  "with the still sensor; the model holds the mass at vcom, so the mass's excursions at the "
+                  "window's edges are left out"),
 }
+
+
+TRIMMED = ("linearity", "frequency", "drift")
 
 
 def write_model_record(name, runs, scratch, output, command):
     """Run one model record and write its data and summary; a failed record is written as one."""
     function, header, title = RECORDS[name]
     os.makedirs(output, exist_ok=True)
-    source = ("model", f"{title}; {MODEL_SOURCE}")
+    source = ("model", f"{title}; {MODEL_SOURCE}" + (f"; {TRIM_SOURCE}" if name in TRIMMED else ""))
     try:
         rows, summary, date, status, ok = function(runs, scratch)
     except (OSError, SimulationError, ValueError) as error:
@@ -569,8 +649,11 @@ def read_record(path):
     return meta, list(csv.DictReader(lines))
 
 
-def plot_records(records, plots, names=("frequency", "drift", "noise")):
-    """Plots of the frequency, drift and noise records; a record with no rows has failed and is not drawn."""
+PLOTTED = ("frequency", "drift", "noise", "self_test")
+
+
+def plot_records(records, plots, names=PLOTTED):
+    """Plots of the frequency, drift, noise and self-test records; a record with no rows has failed and is not drawn."""
     if "noise" in names:
         _, rows = read_record(os.path.join(records, "noise_spectrum.csv"))
         spectra = {}
@@ -628,18 +711,34 @@ def plot_records(records, plots, names=("frequency", "drift", "noise")):
         fig.savefig(os.path.join(plots, "drift.png"))
         plt.close(fig)
 
+    meta, rows = read_record(os.path.join(records, "self_test.csv")) if "self_test" in names else ({}, [])
+    if rows:
+        fig, axis = plt.subplots(figsize=(5.2, 3.2), dpi=110)
+        for corner in dict.fromkeys(row["corner"] for row in rows):
+            chosen = [row for row in rows if row["corner"] == corner]
+            axis.plot([float(row["time_us"]) * 1e-3 for row in chosen], [float(row["out_mv"]) for row in chosen],
+                      ".-", markersize=2, linewidth=0.8, label=corner)
+        axis.set_xlabel("time (ms)")
+        axis.set_ylabel("held output less self-test off (mV)")
+        axis.set_title(f"self-test off, up, down, model at gain 16 ({meta.get('date', '')[:10]})", fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(os.path.join(plots, "self_test.png"))
+        plt.close(fig)
+
 
 def model_command(args):
-    command = args.command or f"make record-{args.record}"
+    command = args.command or f"make record-{args.record.replace('_', '-')}"
     scratch = os.path.join(args.scratch, args.record)
     return 0 if write_model_record(args.record, args.runs, scratch, args.output, command) else 1
 
 
 def plots_command(args):
-    unknown = sorted(set(args.records) - {"frequency", "drift", "noise"})
+    unknown = sorted(set(args.records) - set(PLOTTED))
     if unknown:
         raise SystemExit(f"records plots: no record {', '.join(unknown)}")
-    plot_records(args.output, args.plots, args.records or ("frequency", "drift", "noise"))
+    plot_records(args.output, args.plots, args.records or PLOTTED)
     return 0
 
 
@@ -654,7 +753,7 @@ def add_model_commands(commands):
     command = commands.add_parser("plots", help="plots of the model records from their CSV files")
     command.add_argument("--output", default=os.path.join(ROOT, "doc", "records"))
     command.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
-    command.add_argument("records", nargs="*", help="frequency, drift or noise; every one when none is named")
+    command.add_argument("records", nargs="*", help=f"{', '.join(PLOTTED)}; every one when none is named")
     command.set_defaults(run=plots_command)
 
 

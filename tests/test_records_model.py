@@ -128,3 +128,76 @@ def test_linearity_on_the_model_known_answer(tmp_path):
     assert float(found[("nonlinearity", "tt")]) < 1e-3
     assert ok and date == "2026-12-20T23:00:00Z"
     assert len(rows) == 3 * len(records.LINEARITY)
+
+
+def step_samples(off=6, up=20, down=20, baseline=0.01, rise=0.026, fall=-0.0265, share=0.5, ring=0.0):
+    """Self-test steps that close share of their distance each period, the first sample of a mode
+    overshooting by ring of its step."""
+    samples, level, target = {}, 0.0, 0.0
+    for n in range(1, off + up + down + 1):
+        new = 0.0 if n <= off else rise if n <= off + up else fall
+        if new != target:
+            step = new - level
+            target = new
+            level = new + ring * step
+        else:
+            level = target + (level - target) * share
+        samples[n] = baseline + level
+    return samples
+
+
+def test_self_test_step_figures_known_answer():
+    found = records.step_figures(step_samples(), 6, 20, 20)
+    assert found["baseline"] == pytest.approx(0.01, rel=1e-12)
+    assert found["response_up"] == pytest.approx(0.026, rel=1e-5)
+    assert found["response_down"] == pytest.approx(-0.0265, rel=1e-5)
+    assert found["direction_ratio"] == pytest.approx(0.026 / 0.0265, rel=1e-5)
+    assert found["overshoot_up"] == 0.0 and found["overshoot_down"] == 0.0
+    # the first sample of a mode lands on its level, so it settles at once
+    assert found["settling_up"] == 1 and found["settling_down"] == 1
+
+
+def test_self_test_overshoot_and_settling_of_each_step():
+    found = records.step_figures(step_samples(ring=0.2), 6, 20, 20)
+    assert found["overshoot_up"] == pytest.approx(0.2, rel=1e-4)
+    assert found["overshoot_down"] == pytest.approx(0.2, rel=1e-4)
+    # 0.2 * 0.5^k of the step against 1 % of the response; the down step is 2.02 responses
+    assert found["settling_up"] == 6
+    assert found["settling_down"] == 7
+
+
+@pytest.mark.parametrize("changes, held", [
+    ({}, True),
+    ({"settling_up": 31}, False),
+    ({"settling_down": 31}, False),
+    ({"direction_ratio": 1.06}, False),
+    ({"direction_ratio": 0.94}, False),
+])
+def test_self_test_judged_on_the_worse_direction(changes, held):
+    found = {"direction_ratio": 1.0, "settling_up": 10, "settling_down": 12, **changes}
+    assert records.self_test_held(found) is held
+
+
+def test_self_test_record_on_the_model(tmp_path):
+    # the test set's top plate edges cost more than its bottom ones, so up reads 5.7 % below down
+    runs = fake_runs(tmp_path, ["tt", "ss_cold", "ff_hot"])
+    rows, summary, date, status, ok = records.self_test_step(runs, str(tmp_path / "scratch"))
+    found = {(quantity, where, unit): value for quantity, where, value, unit in summary}
+    assert len(rows) == 3 * 125
+    for corner in records.CORNERS:
+        assert 45 < float(found[("response up", corner, "fF")]) < 55
+        assert -58 < float(found[("response down", corner, "fF")]) < -50
+        assert float(found[("up over down", corner, "")]) == pytest.approx(0.943, abs=0.001)
+        assert int(found[("settling up", corner, "periods")]) <= 30
+    first_up = [row for row in rows if row[0] == "tt" and row[3] == "up"][0]
+    assert first_up[1] == 7 and float(first_up[4]) > 0
+    assert not ok and status.endswith("at tt, ss_cold, ff_hot")
+    assert date == "2026-12-20T23:00:00Z"
+
+
+def test_failed_self_test_record_is_written_as_a_failure(tmp_path):
+    ok = records.write_model_record("self_test", str(tmp_path / "missing"), str(tmp_path / "scratch"),
+                                    str(tmp_path / "records"), "make record-self-test")
+    assert not ok
+    meta, rows = records.read_record(os.path.join(tmp_path, "records", "self_test.summary.csv"))
+    assert meta["status"].startswith("failed") and rows == []
