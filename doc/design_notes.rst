@@ -341,3 +341,28 @@ Phase edges on a 20 ns step
    corner on one core, and the bench runs at 15 points in every sign-off run. The step is kept, because the t_nov row keeps
    14 ns at its worst corner against an error of about 4 ns, and the model's delays enter only
    its settling time.
+
+   The model's phase deck grew by a period for the self-test window, which moved the delays it
+   reads at tt by up to 1.0 ns (t_return from 90.1 to 89.1 ns) with no change to the netlist. The
+   model's sensitivity error at tt stayed at 0.009 %. The window's length t_force, about 3.44 us,
+   carries the same error of a few nanoseconds, about 0.1 % of the self-test force.
+
+An unused bias node in the plate deck
+   The first excitation deck took the benches' environment for the references and the sensor's
+   plates, and with it the 10 uA ibias source, which fed a node that nothing else touched.
+   ngspice reported a singular matrix at ibias, and gmin and source stepping failed before the
+   transient's own operating point carried on. The deck now sinks ibias with a 0 V source.
+
+Keywords as names
+   A task argument named release and a function named force stopped Icarus with a bare syntax
+   error, because both are keywords of SystemVerilog's procedural continuous assignment. A string
+   written as two literals side by side did the same, because SystemVerilog does not join them.
+   The names are now leaves and net_force, and long messages are formatted from their parts.
+
+One long segment in a sensor's known answer
+   The sensor linearises the plate forces about the displacement at the start of each segment
+   between two events. A testbench sensor that was brought up to date only where the testbench
+   read it integrated the 2.5 V known answer in one 2 ms segment and missed the static balance by
+   2.4e-7 of the displacement. In the model the segments are at most half a period long. The
+   testbench's stand-alone sensors are now brought up to date at every clk edge as well, and the
+   known answer holds to 1e-9.

@@ -1,8 +1,8 @@
 `timescale 1s/1fs
 
-// The bench's sensor, a bench element outside the model. It is brought up to date whenever one of
-// its inputs or the model's published phases change, and holds its static equilibrium while the
-// time is 0, so that a run starts at rest as a transient from an operating point does.
+// The sensor is brought up to date only when an input or a published phase changes, so the model
+// reads C_T and C_B at its own instants. While the time is 0 it holds its static equilibrium, as a
+// transient from an operating point starts.
 module sensor (
   input logic moving,
   input real c0, imbalance, d0, proof_mass, resonance, quality, standard_gravity,

@@ -125,8 +125,8 @@ simulations that the model bench makes at the same corner, and is compared with 
 transient of the whole macro at gain codes 0 and 31 (model_agreement). The macro has no
 synthesised logic: the phase generator is transistor logic on the single 5 V supply, and its
 planted fault is the hold decode. Records too long for CI (linearity, frequency response, drift
-after the trim, folded noise spectrum) are in doc/records with the date and command of their runs,
-and are summarised in doc/datasheet.rst.
+after the trim, the self-test's step response, folded noise spectrum) are in doc/records with the
+date and command of their runs, and are summarised in doc/datasheet.rst.
 
 ## Use
 
@@ -151,7 +151,7 @@ doc/datasheet.rst and of this README between their generated markers from the la
 in build/signoff, `make model-test` runs the model's self-checking testbench, and
 `make -j 8 crossings` runs every block's bench and the transfer bench at the ten crossings (about
 8 minutes on 8 cores, outside CI) and writes doc/crossings.rst. `make -j 8 records` runs the model's
-parameter simulations at 29 points and the noise bench at three corners, then writes the four
+parameter simulations at 29 points and the noise bench at three corners, then writes the five
 records in doc/records and their plots (about 10 minutes on 8 cores, outside CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
