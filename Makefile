@@ -28,7 +28,7 @@ MODEL_CASES := $(wildcard tests/cases/model/*.parameters)
 model-test:
 	mkdir -p build/model
 	iverilog -g2012 -c model/sources.f -s tb_dowsecv_model -o build/model/tb_dowsecv_model.vvp \
-		model/tb_dowsecv_model.sv
+		model/sensor.sv model/tb_dowsecv_model.sv
 	vvp -n build/model/tb_dowsecv_model.vvp $(foreach case,$(MODEL_CASES),+$(basename $(notdir $(case)))=$(case))
 
 # the drawn array; magic reports a script error only by leaving the gds unwritten
@@ -132,9 +132,9 @@ parameter_command = signoff sim $(RECORD_CONFIG) parameters $(call point_argumen
 RECORD_INPUTS := $(RECORD_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice \
 	benches/*.spi benches/model/*.spi) dowsecv/model.py dowsecv/blocks.py dowsecv/icarus.py
 
-.PHONY: records record-linearity record-frequency record-drift
+.PHONY: records record-linearity record-frequency record-drift record-self-test
 
-records: record-linearity record-frequency record-drift record-noise
+records: record-linearity record-frequency record-drift record-self-test record-noise
 
 # a failed run is recorded with its exit status, and the record then says that it failed
 $(RECORD_RUNS)/%.run: $(RECORD_INPUTS)
@@ -154,6 +154,10 @@ record-frequency: $(RECORD_RUNS)/tt.run
 record-drift: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,$(DRIFT_POINTS)))
 	$(PYTHON) -m dowsecv.records drift --runs $(RECORD_RUNS)
 	$(PYTHON) -m dowsecv.records plots drift
+
+record-self-test: $(addprefix $(RECORD_RUNS)/,$(addsuffix .run,tt ss_cold ff_hot))
+	$(PYTHON) -m dowsecv.records self_test --runs $(RECORD_RUNS)
+	$(PYTHON) -m dowsecv.records plots self_test
 
 # folded noise spectrum at the three corners, outside CI
 NOISE_RECORD_CORNERS := tt ss_cold ff_hot
