@@ -19,6 +19,7 @@ RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
 SHORT_NAMES = {"cap_array": "array"}
 SELF_TEST_BENCHES = ("self_test", "self_test_modes")
+MODEL_BENCHES = ("model", "model_self_test")
 SAMPLE = re.compile(r"sample [1-9]\d*")
 SETTING = re.compile(r"(\w+)=([-+.\w]+)")
 SETTING_UNITS = {"vdd": "V", "temp": "C"}
@@ -243,7 +244,7 @@ def simulated_cells(configuration, bench):
 
 def source(configuration, row):
     """Model, schematic or extracted layout, from what the row's bench simulates."""
-    if row.bench == "model":
+    if row.bench in MODEL_BENCHES:
         return "model"
     if configuration.kind == "analog" or row.bench in configuration.cells:
         return "extracted layout"

@@ -225,6 +225,44 @@ def block_parameters(folder, header, netlist, root, corner, period):
     return found
 
 
+def compare_sensitivity(folder, path, sensor_values, period, low_time, root, includes):
+    model = model_sensitivities(folder, path, sensor_values, period, low_time, COMPARED_CODES + (MID_GAIN,))
+    deck = os.path.join(folder, "macro.sp")
+    with open(deck, "w") as text:
+        text.write("\n".join(["dowsecv model bench: the macro at the compared gain codes", *includes,
+                              f"vdeflection deflection 0 {deflection_pwl(period)}",
+                              f".include {root}/benches/model/macro.spi", ".end", ""]))
+    with open(os.path.join(folder, "macro.log"), "w") as log, Session(deck, log=log) as session:
+        transistors = transistor_sensitivities(session, period, COMPARED_CODES)
+
+    errors, worst = agreement(model, transistors)
+    for code in COMPARED_CODES:
+        print(f"transistor_code{code}_mv_per_pf = {transistors[code] * 1e-9:.3f}")
+        print(f"model_code{code}_mv_per_pf = {model[code] * 1e-9:.3f}")
+        print(f"error_code{code}_pct = {errors[code]:.3f}")
+    print(f"sensitivity_code16_mv_per_pf = {model[MID_GAIN] * 1e-9:.3f}")
+    print(f"sensitivity_error_pct = {worst:.3f}")
+
+
+def compare_self_test(folder, path, sensor_values, mechanics_values, period, low_time, root, includes, vdd):
+    model_responses = self_test_responses(model_self_test(folder, path, sensor_values, mechanics_values, period,
+                                                          low_time))
+    deck = os.path.join(folder, "self_test.sp")
+    with open(deck, "w") as text:
+        text.write("\n".join(["dowsecv model bench: self-test of the macro on the sensor that moves", *includes,
+                              f".include {root}/benches/sensor_mechanics.spi", *self_test_pwl(period, vdd),
+                              f".include {root}/benches/model/self_test.spi", ".end", ""]))
+    with open(os.path.join(folder, "self_test.log"), "w") as log, Session(deck, log=log) as session:
+        transistor_responses = self_test_responses(transistor_self_test(session, period))
+
+    errors, worst = self_test_agreement(model_responses, transistor_responses)
+    for mode in ("up", "down"):
+        print(f"transistor_self_test_{mode}_mv = {transistor_responses[mode] * 1e3:.3f}")
+        print(f"model_self_test_{mode}_mv = {model_responses[mode] * 1e3:.3f}")
+        print(f"self_test_error_{mode}_pct = {errors[mode]:.3f}")
+    print(f"self_test_error_pct = {worst:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="parameterise the real-number model from block simulations "
                                                  "and compare it with the transistors")
@@ -233,7 +271,10 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--parameters-only", action="store_true",
                         help="write the model's parameters and stop, for the records")
+    parser.add_argument("--compare", choices=("sensitivity", "self-test"), action="append",
+                        help="compare only this figure with the transistors (default: both)")
     args = parser.parse_args(argv)
+    compare = set(args.compare or ("sensitivity", "self-test"))
     if not args.header or not args.netlist:
         parser.error("give --header and --netlist (or run under signoff)")
     corner = {}
@@ -266,42 +307,13 @@ def main(argv=None):
     if args.parameters_only:
         return 0
 
-    model = model_sensitivities(folder, path, sensor_values, period, low_time, COMPARED_CODES + (MID_GAIN,))
-    model_samples = model_self_test(folder, path, sensor_values, mechanics_values, period, low_time)
-    model_responses = self_test_responses(model_samples)
-
     includes = [f".include {header}", f".include {netlist}", f".include {root}/cells/dowsecv.spice",
                 f".include {root}/benches/environment.spi", f".include {root}/benches/clock.spi"]
-    deck = os.path.join(folder, "macro.sp")
-    with open(deck, "w") as text:
-        text.write("\n".join(["dowsecv model bench: the macro at the compared gain codes", *includes,
-                              f"vdeflection deflection 0 {deflection_pwl(period)}",
-                              f".include {root}/benches/model/macro.spi", ".end", ""]))
-    with open(os.path.join(folder, "macro.log"), "w") as log, Session(deck, log=log) as session:
-        transistors = transistor_sensitivities(session, period, COMPARED_CODES)
-
-    deck = os.path.join(folder, "self_test.sp")
-    with open(deck, "w") as text:
-        text.write("\n".join(["dowsecv model bench: self-test of the macro on the sensor that moves", *includes,
-                              f".include {root}/benches/sensor_mechanics.spi", *self_test_pwl(period, corner["vdd"]),
-                              f".include {root}/benches/model/self_test.spi", ".end", ""]))
-    with open(os.path.join(folder, "self_test.log"), "w") as log, Session(deck, log=log) as session:
-        transistor_responses = self_test_responses(transistor_self_test(session, period))
-
-    errors, worst = agreement(model, transistors)
-    for code in COMPARED_CODES:
-        print(f"transistor_code{code}_mv_per_pf = {transistors[code] * 1e-9:.3f}")
-        print(f"model_code{code}_mv_per_pf = {model[code] * 1e-9:.3f}")
-        print(f"error_code{code}_pct = {errors[code]:.3f}")
-    print(f"sensitivity_code16_mv_per_pf = {model[MID_GAIN] * 1e-9:.3f}")
-    print(f"sensitivity_error_pct = {worst:.3f}")
-
-    self_test_errors, self_test_worst = self_test_agreement(model_responses, transistor_responses)
-    for mode in ("up", "down"):
-        print(f"transistor_self_test_{mode}_mv = {transistor_responses[mode] * 1e3:.3f}")
-        print(f"model_self_test_{mode}_mv = {model_responses[mode] * 1e3:.3f}")
-        print(f"self_test_error_{mode}_pct = {self_test_errors[mode]:.3f}")
-    print(f"self_test_error_pct = {self_test_worst:.3f}")
+    if "sensitivity" in compare:
+        compare_sensitivity(folder, path, sensor_values, period, low_time, root, includes)
+    if "self-test" in compare:
+        compare_self_test(folder, path, sensor_values, mechanics_values, period, low_time, root, includes,
+                          corner["vdd"])
     return 0
 
 

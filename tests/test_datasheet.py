@@ -219,6 +219,7 @@ def test_source(project):
     assert sources["pm"] == "schematic"
     assert sources["trim_dnl"] == "extracted layout"
     assert sources["model_agreement"] == "model"
+    assert sources["model_self_test"] == "model"
     assert sources["array_trim_dnl"] == "extracted layout"
     assert sources["array_area"] == "extracted layout"
 

@@ -29,6 +29,18 @@ deck = "benches/phases.sp"
 name = "self_test"
 deck = "benches/self_test.sp"
 
+[[bench]]
+name = "model_self_test"
+cell = ["amp"]
+command = "python3 -m model --compare self-test"
+
+[[spec]]
+name = "model_self_test"
+figure = "model_self_test.self_test_error_pct"
+max = 5
+unit = "%"
+about = "model against transistors on the self-test"
+
 [[spec]]
 name = "self_test_up"
 figure = "self_test.response_up_ff"

@@ -126,9 +126,11 @@ model's sensitivity at code 16 out of model_mid_scale.
 
 The real-number SystemVerilog model in model/ (doc/model.rst) takes every parameter from block
 simulations that the model bench makes at the same corner, and is compared with a transistor
-transient of the whole macro at gain codes 0 and 31 (model_agreement). The macro has no
+transient of the whole macro at gain codes 0 and 31 (model_agreement). It carries the bench
+sensor's mechanics and the self-test force window, and its self-test response is compared with
+a transistor run on the sensor that moves (model_self_test). The macro has no
 synthesised logic: the phase generator is transistor logic on the single 5 V supply, and its
-planted fault is the hold decode. Records too long for CI (linearity, frequency response, drift
+planted faults are the hold decode and the self-test direction decode. Records too long for CI (linearity, frequency response, drift
 after the trim, the self-test's step response, folded noise spectrum) are in doc/records with the
 date and command of their runs, and are summarised in doc/datasheet.rst.
 
