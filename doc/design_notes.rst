@@ -389,13 +389,14 @@ Pass-gate latches flipped by the simulator
    fault was numerical: the rule rings on the logic's floating stack nodes, which reached 100 V
    and more, and a latch node that the clock edge left lightly held fell into the other state
    within one step. Static nand latches, clocked inverters and 100 fF on every latch node each
-   moved the failure without removing it. Alone, nand latches with 100 fF held under gear, but in
-   the whole macro one window in about twenty was still missing, and alone they had flipped at the
-   drain timer's trip, where the simulator takes one step of about 100 ns across the event. Each
+   moved the failure without removing it. Nand latches with 100 fF held alone under gear, but in
+   the whole macro, under gear too, one window in about twenty was still missing; alone they had
+   flipped at the drain timer's trip, where the simulator takes one step of about 100 ns. Each
    stage now keeps its bit on 200 fF behind a pass gate and is rewritten in every period, so that
-   no node has two stable states, and the macro's configuration runs with ``method=gear``. With
-   both, every window of the self-test runs came as set. Gear moved the function bench's figures by less than
-   0.1 mV and took 30 % more time.
+   no node has two stable states. With it every window of the self-test runs came as set under
+   the trapezoidal rule as under gear. Gear had been tried for every bench as well: it moved the
+   function bench's figures by less than 0.1 mV but took 30 to 40 % more time, so the benches keep
+   the trapezoidal rule.
 
 Outputs that changed at clk falling
    The slaves first followed the master while clk was low, so the direction changed at clk
@@ -413,8 +414,10 @@ A return glitch at the window's opening
 The window's end on a coarse step
    The drain timer trips inside one simulator step of 80 to 150 ns, so the end of each pull fell
    on that step and the pull lasted 3.26 to 3.44 us from period to period. The output then
-   wandered by about 0.5 % of the self-test step and never settled to 1 %. The self-test deck
-   holds its step to 25 ns, which costs about 40 % more time and leaves a wander of 0.05 mV.
+   wandered by about 1 % of the self-test step and never settled to 1 %. Breakpoints every 25 ns
+   around t_drain cost as much as a short step everywhere. The self-test deck holds its step to
+   50 ns, which costs about 40 % more time and leaves a wander of at most 0.4 % of the step at tt
+   (0.15 % with 25 ns, at another 40 %).
 
 Force lost on the plate edges
    Tied to vss and returned through 5, 15, 20 and 5 kohm (top pull, top return, bottom pull,

@@ -453,7 +453,7 @@ def test_transistor_self_test_reads_each_held_sample():
     assert samples == {n: 2.52 for n in range(1, 43)}
     times = [float(command.split("at=")[1]) for command in session.commands if command.startswith("meas")]
     assert times == pytest.approx([n * PERIOD + 20e-9 for n in range(1, 43)], rel=1e-6)
-    assert f"tran 200n {42 * PERIOD + 40e-9:.6g} 0 2.5e-08" in session.commands
+    assert f"tran 200n {42 * PERIOD + 40e-9:.6g} 0 5e-08" in session.commands
 
 
 def test_transistor_self_test_with_a_lost_sample_fails():

@@ -142,8 +142,8 @@ response in C_T - C_B, their ratio, the settling and the mass's excursion at the
 The self_test_modes bench toggles both pins inside windows and next to each clk edge and checks
 that windows stay whole, that at most one plate is tied to vss and that every vss-to-reference
 gap is at least 20 ns. A direction decode that reads self_test_down inverted is planted as a
-fault and fails self_test_up. The macro's configuration runs ngspice with the gear method,
-because under the trapezoidal rule the self-test flip-flops lost their state in simulation
+fault and fails self_test_up. The self-test flip-flops keep each bit on a capacitor and rewrite
+it every period, because static latches lost their state in ngspice's long steps
 (doc/design_notes.rst).
 
 ## Use
