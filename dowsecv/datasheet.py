@@ -20,6 +20,8 @@ SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout
 SHORT_NAMES = {"cap_array": "array"}
 SELF_TEST_BENCHES = ("self_test", "self_test_modes")
 MODEL_BENCHES = ("model", "model_self_test")
+# benches of a bench element alone, which simulate no cell of the macro
+BENCH_ELEMENT_BENCHES = {"sensor": "bench sensor"}
 SAMPLE = re.compile(r"sample [1-9]\d*")
 SETTING = re.compile(r"(\w+)=([-+.\w]+)")
 SETTING_UNITS = {"vdd": "V", "temp": "C"}
@@ -246,6 +248,8 @@ def source(configuration, row):
     """Model, schematic or extracted layout, from what the row's bench simulates."""
     if row.bench in MODEL_BENCHES:
         return "model"
+    if row.bench in BENCH_ELEMENT_BENCHES:
+        return BENCH_ELEMENT_BENCHES[row.bench]
     if configuration.kind == "analog" or row.bench in configuration.cells:
         return "extracted layout"
     if row.bench not in configuration.benches and not row.values:

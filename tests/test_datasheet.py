@@ -116,6 +116,14 @@ def test_self_test(project):
                     "61.2", "44.1", "44.1", "ff_hot", "schematic, array extracted") in self_test
     assert "t_settle" not in self_test
 
+    # a deck of the macro that instantiates none of its cells is a mistake, unless it is a bench element's
+    edit("signoff/macro.toml", 'name = "sensor"\ndeck', 'name = "sensor_alone"\ndeck')
+    edit("signoff/macro.toml", "sensor.resonance_hz", "sensor_alone.resonance_hz")
+    with pytest.raises(ValueError, match="no cell of signoff/macro.toml is instantiated"):
+        render()
+    edit("signoff/macro.toml", 'name = "sensor_alone"\ndeck', 'name = "sensor"\ndeck')
+    edit("signoff/macro.toml", "sensor_alone.resonance_hz", "sensor.resonance_hz")
+
     edit("signoff/macro.toml", 'name = "self_test"\ndeck', 'name = "self_test_off"\ndeck')
     edit("signoff/macro.toml", "self_test.response_up_ff", "self_test_off.response_up_ff")
     with pytest.raises(ValueError, match="no row of the self-test benches"):
@@ -220,6 +228,7 @@ def test_source(project):
     assert sources["trim_dnl"] == "extracted layout"
     assert sources["model_agreement"] == "model"
     assert sources["model_self_test"] == "model"
+    assert sources["sensor_resonance"] == "bench sensor"
     assert sources["array_trim_dnl"] == "extracted layout"
     assert sources["array_area"] == "extracted layout"
 

@@ -41,6 +41,20 @@ max = 5
 unit = "%"
 about = "model against transistors on the self-test"
 
+[[bench]]
+name = "sensor"
+deck = "benches/sensor.sp"
+
+[[spec]]
+name = "sensor_resonance"
+figure = "sensor.resonance_hz"
+min = 4950
+max = 5050
+unit = "Hz"
+corners = ["tt"]
+reason = "a bench element"
+about = "resonance of the bench sensor"
+
 [[spec]]
 name = "self_test_up"
 figure = "self_test.response_up_ff"
