@@ -437,3 +437,11 @@ A stored 1 that meant self-test on
    5 kohm return resistor instead of its reference switch, and pm_reset read 84.5 degrees at tt
    instead of 76.8. Each stage now stores the pin's level itself, so a floating stage reads
    self-test off, at power-up as in an operating point, and pm_reset is 76.8 degrees again.
+
+An operating point next to a plate
+   At ss_cold with 125 C, at both 4.5 and 5.5 V, the self-test bench's operating point needed gmin
+   stepping and put the mass 1428 nm into the 1500 nm gap: the solver had found the unstable
+   equilibrium of spring and plate force that lies next to every plate. The transient then let the
+   mass fall back over about eight periods, through the sensitivity steps and the baseline, and
+   the bench read -1325 fF up. The sensor's force now holds each gap at no less than half its rest
+   value, which the mass never nears and which leaves the stable equilibrium as the only one.
