@@ -10,10 +10,10 @@ xbot_p bot pt_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92
 xbot_n bot bot_ref vn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * self-test pull to vss and return to the reference, each through a resistor so that the reset
-* loop follows the plate
-xtop_pull_r top top_pull_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.5
-xtop_pull top_pull_mid top_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtop_return_r top top_return_mid vss sky130_fd_pr__res_high_po w=0.35 l=10
+* loop follows the plate; the four values make both plates lose the same force on their edges
+xtop_pull_r top top_pull_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.5  ; about 2.5 kohm, the ota sources this pull
+xtop_pull top_pull_mid top_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; small beside its resistor
+xtop_return_r top top_return_mid vss sky130_fd_pr__res_high_po w=0.35 l=10  ; 375 uA at most into the ota's 470 uA sink
 xtop_return top_return_mid top_return_b vp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbot_pull_r bot bot_pull_mid vss sky130_fd_pr__res_high_po w=0.35 l=13
 xbot_pull bot_pull_mid bot_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
