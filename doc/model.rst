@@ -347,32 +347,33 @@ for four periods and then +1 pF for four, offset code 0, and compares the sensit
 sensitivity_error_pct (the larger magnitude of the two codes) and the model's
 sensitivity_code16_mv_per_pf.
 
-It then runs the self-test on the sensor that moves, in the model and in a transistor transient of
-the whole macro at mid-scale codes (gain 16, offset 0): 6 periods off, 18 up and 18 down, the pins
-changed 2 us into a reset half as in the self-test bench. The response of each direction is the
-mean of the last three held samples of its run less that of the last three with self-test off.
-The bench prints both responses in mV and self_test_error_pct, the larger magnitude of the model's
-error in percent of the transistors' response. It also prints the force windows' lengths
-t_force_top_us and t_force_bot_us and the four plate time constants in ns. It exits non-zero when
-a simulation fails or a figure is missing.
+A second bench, model_self_test (``python3 -m dowsecv.model --compare self-test``), makes the same
+block simulations and then runs the self-test on the sensor that moves, in the model and in a
+transistor transient of the whole macro at mid-scale codes (gain 16, offset 0): 6 periods off, 18
+up and 18 down, the pins changed 2 us into a reset half as in the self-test bench, on a 50 ns step.
+The response of each direction is the mean of the last three held samples of its run less that of
+the last three with self-test off. The bench prints both responses in mV and self_test_error_pct,
+the larger magnitude of the model's error in percent of the transistors' response. It also prints
+the force windows' lengths t_force_top_us and t_force_bot_us and the four plate time constants in
+ns. Either bench exits non-zero when a simulation fails or a figure is missing. The two are
+separate so that a fault aimed at the sensitivity does not rerun the self-test's transistor run.
 
 +-----------+-----------------+------------+-----------------+------------+-------+
 | corner    | transistors, up | model, up  | transistors,    | model,     | error |
 |           | (mV)            | (mV)       | down (mV)       | down (mV)  | (%)   |
 +===========+=================+============+=================+============+=======+
-| tt        | 25.960          | 25.922     | -26.067         | -26.333    | 1.02  |
+| tt        | 25.970          | 25.911     | -26.100         | -26.341    | 0.92  |
 +-----------+-----------------+------------+-----------------+------------+-------+
-| ss_cold   | 24.697          | 24.530     | -24.777         | -24.939    | 0.67  |
+| ss_cold   | 24.670          | 24.596     | -24.713         | -25.056    | 1.39  |
 +-----------+-----------------+------------+-----------------+------------+-------+
-| ff_hot    | 27.523          | 27.430     | -27.450         | -27.798    | 1.27  |
+| ff_hot    | 27.490          | 27.483     | -27.510         | -27.941    | 1.57  |
 +-----------+-----------------+------------+-----------------+------------+-------+
 
-The table comes from ``signoff sim signoff/dowsecv.toml model --corner CORNER`` at each corner,
-schematic blocks with the extracted array, on the netlists of this revision. The transistors'
-two directions agree within 0.4 %, while the model reads up 0.2 to 0.7 % low and down 0.7 to
-1.3 % high. The model leaves out the mass's excursions at the window's edges, which the
-transistors have. The bench took 6.8, 6.3 and 5.8 minutes of CPU at tt, ss_cold and ff_hot, of
-which the self-test's transistor run took 4.4 minutes at ff_hot.
+The table comes from the model_self_test bench of the clean-clone CI run of this revision's
+``signoff run signoff/dowsecv.toml``, schematic blocks with the extracted array. The transistors'
+two directions agree within 0.5 %, while the model reads up 0.02 to 0.3 % low and down 0.9 to
+1.6 % high. The model leaves out the mass's excursions at the window's edges, which the
+transistors have. The bench takes about 3.5 minutes a corner, most of it the transistor run.
 
 Running
 -------
