@@ -1,12 +1,10 @@
 """Plate switch states of the mode-change bench: whole windows, one plate at vss, vss-to-reference gaps."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from .settle import read_columns
+from .selftest import named_columns, post_main
 
 COLUMNS = ("top_pull", "bot_pull", "top_ref_b", "bot_ref", "top_return_b", "bot_return", "pt", "pt_b")
 
@@ -91,26 +89,12 @@ def figures(data, vdd, start):
 
 
 def read_record(path):
-    table = read_columns(path, len(COLUMNS))
-    return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(COLUMNS)}
+    return named_columns(path, COLUMNS)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="plate switch states while the self-test pins toggle")
-    parser.add_argument("record", nargs="?",
-                        default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "self_test_modes.dat"),
-                        help="wrdata file with the gate columns " + ", ".join(COLUMNS))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "nan")))
-    args = parser.parse_args(argv)
-    if not np.isfinite(args.vdd) or not np.isfinite(args.fclk):
-        raise SystemExit("give --vdd and --fclk, or SIGNOFF_VDD and SIGNOFF_FCLK")
-    try:
-        found = figures(read_record(args.record), args.vdd, start=1 / args.fclk)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"mode-change bench: {error}") from None
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    post_main(argv, "plate switch states while the self-test pins toggle", "self_test_modes.dat", COLUMNS,
+              "mode-change bench", lambda data, period, vdd: figures(data, vdd, start=period))
 
 
 if __name__ == "__main__":

@@ -164,26 +164,37 @@ def excursion(data, falls, threshold):
     return float(largest)
 
 
+def named_columns(path, columns):
+    """wrdata pairs of scale and value as {name: (time, value)}, one pair for each of columns."""
+    table = read_columns(path, len(columns))
+    return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(columns)}
+
+
 def read_record(path):
-    table = read_columns(path, len(COLUMNS))
-    return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(COLUMNS)}
+    return named_columns(path, COLUMNS)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="self-test response, direction ratio, settling and mass excursion")
-    parser.add_argument("record", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "self_test.dat"),
-                        help="wrdata file with the columns " + ", ".join(COLUMNS))
+def post_main(argv, description, record_name, columns, label, compute):
+    """Read the deck's wrdata file, compute(data, period, vdd) and print each figure as name = value."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("record", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), record_name),
+                        help="wrdata file with the columns " + ", ".join(columns))
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "nan")))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not np.isfinite(args.fclk) or not np.isfinite(args.vdd):
         raise SystemExit("give --fclk and --vdd, or SIGNOFF_FCLK and SIGNOFF_VDD")
     try:
-        found = figures(read_record(args.record), 1 / args.fclk, args.vdd)
+        found = compute(named_columns(args.record, columns), 1 / args.fclk, args.vdd)
     except (OSError, ValueError) as error:
-        raise SystemExit(f"self-test bench: {error}") from None
+        raise SystemExit(f"{label}: {error}") from None
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    post_main(argv, "self-test response, direction ratio, settling and mass excursion", "self_test.dat", COLUMNS,
+              "self-test bench", figures)
 
 
 if __name__ == "__main__":

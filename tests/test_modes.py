@@ -90,3 +90,17 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nan?\n")
     with pytest.raises(ValueError):
         modes.read_record(path)
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_FCLK", "62.5e3")
+    with pytest.raises(SystemExit, match="SIGNOFF_VDD"):
+        modes.main([str(tmp_path / "self_test_modes.dat")])
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "5")
+    monkeypatch.setenv("SIGNOFF_FCLK", "62.5e3")
+    with pytest.raises(SystemExit, match="mode-change bench"):
+        modes.main([str(tmp_path / "self_test_modes.dat")])
