@@ -191,8 +191,9 @@ parameter simulations at 29 points and the noise bench at three corners, then wr
 records in doc/records and their plots (about 10 minutes on 8 cores, outside CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
-cores a whole run took 1528 s (25.5 minutes), which is within the 30 minutes that CI aims at but
-above the 20 minutes set for it with self-test. The drawn array's configuration took about 50 s.
+cores a whole run took 1528 s (25.5 minutes), and 1628 s in a second run after a change to the
+post scripts alone, which is within the 30 minutes that CI aims at but above the 20 minutes set
+for it with self-test. The drawn array's configuration took about 50 s.
 The macro's took about 1480 s, of which the benches took 847 s and the five planted faults 620 s.
 The benches are dominated by the eleven trims of the transfer bench (about 200 s each) and by the
 self-test's transistor runs, in the self_test and model_self_test benches (about 200 s a corner
