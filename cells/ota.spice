@@ -23,7 +23,7 @@ xdiode_resistor diode_source vss vss sky130_fd_pr__res_high_po w=0.35 l=38.5  ; 
 
 * first stage
 xtail tail bias_n tail_source vss sky130_fd_pr__nfet_g5v0d10v5 w=168 l=2 nf=21 ad=48.72 as=48.72 pd=337.8 ps=337.8
-xtail_resistor tail_source vss vss sky130_fd_pr__res_high_po w=4.23 l=23
+xtail_resistor tail_source vss vss sky130_fd_pr__res_high_po w=5.73 l=31.61  ; about 1.8 kohm at a drawable width
 xinput_plus drain_plus inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=7 ad=52.2 as=52.2 pd=360.6 ps=360.6  ; area for flicker noise
 xinput_minus drain_minus inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=7 ad=52.2 as=52.2 pd=360.6 ps=360.6
 xcascode_plus stage1 bias_c drain_plus vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -39,7 +39,7 @@ xsink out bias_n sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=376 l=2 nf=20 ad
 xsink_resistor sink_source vss vss sky130_fd_pr__res_high_po w=5.73 l=13.5  ; about 830 ohm
 
 * compensation
-xnull stage1 zero vss sky130_fd_pr__res_high_po w=1.05 l=1.3  ; about 0.8 kohm, scaled with the miller capacitor to keep the zero near 8 mhz
+xnull stage1 zero vss sky130_fd_pr__res_high_po w=1.41 l=2.125  ; about 0.8 kohm, scaled with the miller capacitor to keep the zero near 8 mhz
 xmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7  ; fifteen plates, about 25 pf, set the sampled noise
 xmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xmiller3 zero out sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7

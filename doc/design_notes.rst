@@ -69,6 +69,16 @@ Noise stretch row
    Attempt 3 is the design. The input pair is 180/7 (1260 um2 each), which also cuts its flicker
    noise by three.
 
+Resistors the generator cannot draw
+   The kit's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, and
+   the nulling resistor (1.05 by 1.3 um) and the tail resistor (4.23 by 23 um) had neither. Drawn
+   at 1.41 um with the same length, the nulling resistor would have read 569 ohm in place of
+   755 ohm and moved the zero. Both now take drawable widths with lengths that keep their values
+   at tt: the nulling resistor 1.41 by 2.125 um (754.8 ohm) and the tail resistor 5.73 by 31.61 um
+   (1821 ohm). With the schematic OTA at tt (``signoff sim signoff/dowsecv.toml loop``, ``noise``
+   and ``transfer``) pm_reset reads 76.81 degrees (76.76 before), pm_transfer 92.16 degrees, the
+   noise 1.597 aF/rtHz, and the trimmed sensitivity 499.92 mV/pF with 0.44 mV of offset.
+
 Phase generator
 ---------------
 

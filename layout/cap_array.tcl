@@ -19,72 +19,10 @@ set offset_gate_widths {0.42 0.84}
 
 drc off
 snap internal
-load cap_array -silent
+set top_cell cap_array
+load $top_cell -silent
 
-# drawing helpers, all in um
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.3}} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-array set via_size {1 0.26 2 0.28 3 0.32 4 1.18}
-
-proc via {level x y} {
-    set half [expr {$::via_size($level) / 2.0}]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::via${level}_draw
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-}
-
-proc port_label {name x y} {
-    box values [um [expr {$x - 0.2}]] [um $y] [um [expr {$x + 0.2}]] [um [expr {$y + 0.4}]]
-    label $name c metal3
-    port make [incr ::port_index]
-}
-set port_index 0
-
-# kit generators draw each device once into its own cell
-set generated {}
-
-proc generate {cell generator parameters} {
-    if {[lsearch $::generated $cell] < 0} {
-        load $cell -silent
-        box values 0 0 0 0
-        set defaults [sky130::${generator}_defaults]
-        sky130::${generator}_draw [dict merge $defaults $parameters]
-        load cap_array -silent
-        lappend ::generated $cell
-    }
-    return $cell
-}
-
-proc name {value} {
-    return [string map {. p} [format %g $value]]
-}
-
-# a MIM cell is centred on its bounding box, with the bottom-plate tab on the right;
-# the plate itself lies 0.73 um left of the centre
-proc mim_width {side} {
-    return [expr {$side + 1.86}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # C_f plates take their top contact as a strip on the west edge: metal 4 over a whole plate
 # would be extracted as wiring to the bottom plate on top of the MIM model
@@ -103,11 +41,6 @@ proc fet {type width ring {fingers 1}} {
 }
 
 # fet terminals: source pad on the left, drain pad on the right, gate contact on top
-proc lift {x y} {
-    via 1 $x $y
-    via 2 $x $y
-}
-
 proc drain_to {x y target} {
     via 1 [expr {$x + 0.395}] $y
     hwire m2 $y [expr {$x + 0.395}] $target
