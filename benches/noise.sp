@@ -40,7 +40,7 @@ iswitch1 xdut.xcore.trim vn dc 0 ac {switch1}
 iswitch2 xdut.xcore.xsample.clamp_node out dc 0 ac {switch2}
 iswitch3 out adc dc 0 ac {switch3}
 
-* the drawn array's extraction renumbers its devices, so its switches are named by their nets
+* the drawn blocks' extraction renumbers their devices, so their switches are named by their nets
 * (the estimate finds each one in the netlist) and their gds is read from a replica at the same
 * bias, drain and source shorted so that it adds no channel noise
 iswitch4 xdut.xcore.xarray.gain_plate4 xdut.ota_out dc 0 ac {switch4}
@@ -63,6 +63,7 @@ xreplica6 xdut.xcore.xarray.offset_plate1 xdut.xcore.xarray.ofs1_b xdut.xcore.xa
 xreplica7 xdut.xcore.xarray.offset_plate2 xdut.xcore.xarray.ofs2_b xdut.xcore.xarray.offset_plate2 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica8 xdut.xcore.xarray.offset_plate3 xdut.xcore.xarray.ofs3_b xdut.xcore.xarray.offset_plate3 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica9 xdut.xcore.xarray.offset_plate4 xdut.xcore.xarray.ofs4_b xdut.xcore.xarray.offset_plate4 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplica10 xdut.xcore.xsample.clamp_node xdut.xcore.hold xdut.xcore.xsample.clamp_node 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 op
@@ -99,8 +100,8 @@ alterparam switch2=1
 reset
 ac dec 20 10 100meg
 let h2 = mag(v(xdut.ota_out))^2
-let gds = 0*h2 + @m.xdut.xcore.xsample.xhold_n.msky130_fd_pr__nfet_g5v0d10v5[gds]
-write switch.xdut.xcore.xsample.xhold_n.raw h2 gds
+let gds = 0*h2 + @m.xreplica10.msky130_fd_pr__nfet_g5v0d10v5[gds]
+write switch.xdut.xcore.xsample~cds_sample_hold~clamp_node~out~hold.raw h2 gds
 alterparam switch2=0
 
 alterparam switch3=1

@@ -17,7 +17,7 @@ RECORD_KEYS = ("record", "command", "date", "source", "status")
 RECORD_OPTIONAL = ("basis",)
 RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
-SHORT_NAMES = {"cap_array": "array"}
+SHORT_NAMES = {"cap_array": "array", "ota": "OTA", "cds_sample_hold": "sample-and-hold"}
 SELF_TEST_BENCHES = ("self_test", "self_test_modes")
 MODEL_BENCHES = ("model", "model_self_test")
 # benches of a bench element alone, which simulate no cell of the macro
@@ -262,7 +262,15 @@ def source(configuration, row):
         return "schematic"
     if extracted == cells:
         return "extracted layout"
-    return "schematic, " + " and ".join(SHORT_NAMES.get(cell, cell) for cell in sorted(extracted)) + " extracted"
+    names = [SHORT_NAMES.get(cell, cell) for cell in sorted(extracted, key=drawing_order)]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"schematic, {listed} extracted"
+
+
+def drawing_order(cell):
+    """Cells of SHORT_NAMES in its order, then the others by name."""
+    order = list(SHORT_NAMES)
+    return (order.index(cell), "") if cell in order else (len(order), cell)
 
 
 # values of the run

@@ -238,6 +238,17 @@ def test_source(project):
     assert {line.name: line.source for line in sheet.rows}["trim_dnl"] == "schematic, array extracted"
 
 
+def test_source_of_several_drawn_blocks(project):
+    edit("cells/macro.spice", "xamp vdd vss in out amp", "xamp vdd vss in out amp\nxhold vdd vss out cds_sample_hold\n"
+         "xbuffer vdd vss in out ota")
+    edit("signoff/macro.toml", 'cells = ["amp", "cap_array"]', 'cells = ["amp", "cap_array", "ota", "cds_sample_hold"]\n\n'
+         '[[cell]]\nname = "cds_sample_hold"\nlayout = "build/layout/cds_sample_hold.gds"\n\n'
+         '[[cell]]\nname = "ota"\nlayout = "build/layout/ota.gds"')
+    sources = {line.name: line.source for line in datasheet.load(runs="runs").rows}
+    assert sources["gain"] == "schematic, array, OTA and sample-and-hold extracted"
+    assert sources["pm"] == "schematic"
+
+
 def test_pending_rows(project):
     edit("signoff/pending", "macro:spec:model_agreement", "macro:spec:model_*")
     assert "- model_agreement: the real-number model" in render()["README.md"]
