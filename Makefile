@@ -31,15 +31,24 @@ model-test:
 		model/sensor.sv model/tb_dowsecv_model.sv
 	vvp -n build/model/tb_dowsecv_model.vvp $(foreach case,$(MODEL_CASES),+$(basename $(notdir $(case)))=$(case))
 
-# the drawn array; magic reports a script error only by leaving the gds unwritten
+# the drawn blocks, redrawn on every call so that a fault patch takes effect; magic reports a
+# script error only by leaving the gds unwritten
+DRAWN := cap_array cds_sample_hold
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/cap_array.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl > magic.log 2>&1 < /dev/null
-	test -s build/layout/cap_array.gds
+	for cell in $(DRAWN); do \
+		rm -f build/layout/$$cell.gds; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl \
+			> $$cell.log 2>&1 < /dev/null); \
+		test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no gds, see build/layout/$$cell.log"; exit 1; }; \
+	done
 
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/cap_array.gds -rd png=doc/plots/cap_array.png
+	for cell in $(DRAWN); do \
+		klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; \
+	done
 
 # every configuration in signoff/, whatever fails
 signoff: layout
@@ -61,7 +70,7 @@ plots: layout-plot
 datasheet:
 	$(PYTHON) -m dowsecv.datasheet
 
-build/layout/cap_array.gds: layout/cap_array.tcl
+$(LAYOUTS) &: $(wildcard layout/*.tcl)
 	$(MAKE) layout
 
 clean:
@@ -96,7 +105,7 @@ CROSSING_PLAN := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENC
 # the longest runs first, so that make -j starts them early
 CROSSING_RUNS ?= $(filter %/transfer.run %/trim_dnl.run %/self_test.run,$(CROSSING_PLAN)) \
 	$(filter-out %/transfer.run %/trim_dnl.run %/self_test.run,$(CROSSING_PLAN))
-CROSSING_INPUTS := $(CROSSING_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice benches/*) \
+CROSSING_INPUTS := $(CROSSING_CONFIG) $(LAYOUTS) $(wildcard signoff/*.toml cells/*.spice benches/*) \
 	$(filter-out dowsecv/crossings.py dowsecv/plots.py dowsecv/datasheet.py,$(wildcard dowsecv/*.py))
 crossing_command = $(strip signoff sim $(CROSSING_CONFIG) $(*F) $(at_$(*D)) $(samples_$(*F)) \
 	--out build/crossings/$* -j $(SIM_JOBS))
@@ -129,7 +138,7 @@ point_arguments = $(if $(filter drift_%,$(1)),--corner tt --at vdd=$(word 3,$(su
 	--at temp=$(word 2,$(subst _, ,$(1))),$(at_$(1)))
 parameter_command = signoff sim $(RECORD_CONFIG) parameters $(call point_arguments,$*) --samples 0 \
 	--out $(RECORD_RUNS)/$* -j 1
-RECORD_INPUTS := $(RECORD_CONFIG) build/layout/cap_array.gds $(wildcard signoff/*.toml cells/*.spice \
+RECORD_INPUTS := $(RECORD_CONFIG) $(LAYOUTS) $(wildcard signoff/*.toml cells/*.spice \
 	benches/*.spi benches/model/*.spi) dowsecv/model.py dowsecv/blocks.py dowsecv/icarus.py
 
 .PHONY: records record-linearity record-frequency record-drift record-self-test
@@ -169,7 +178,7 @@ record-noise: $(NOISE_RECORD_RUNS)
 	$(PYTHON) -m dowsecv.records noise build/records/noise --command "make record-noise"
 
 # a failed run leaves its exit status for the record, so make goes on to it
-$(NOISE_RECORD_RUNS): record-noise-%: build/layout/cap_array.gds
+$(NOISE_RECORD_RUNS): record-noise-%: $(LAYOUTS)
 	@mkdir -p build/records/noise
 	rm -f build/records/noise/$*.status
 	signoff sim -j 1 $(CONFIG) noise --corner $* --samples 0 --out build/records/noise/$* \
