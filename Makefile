@@ -33,7 +33,7 @@ model-test:
 
 # the drawn blocks, redrawn on every call so that a fault patch takes effect; magic reports a
 # script error only by leaving the gds unwritten
-DRAWN := cap_array cds_sample_hold
+DRAWN := cap_array ota cds_sample_hold
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout:

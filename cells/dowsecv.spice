@@ -1,6 +1,7 @@
 * estimated wire loads between the blocks, placed by the model's block benches too; the drawn
-* cap_array carries its own, so the nets that enter it keep only their share outside it
-.param wire_mass=60f wire_ota_out=200f wire_trim=90f wire_top=100f wire_bot=100f wire_out=100f wire_rst=55f wire_rst_b=55f wire_clamp=40f wire_clamp_b=40f wire_hold=40f wire_hold_b=40f wire_pr=60f wire_pr_b=60f wire_pt=60f wire_pt_b=60f wire_ibias=50f
+* cap_array, ota and cds_sample_hold carry their own, so the nets that enter them keep only their
+* share outside them
+.param wire_mass=40f wire_ota_out=120f wire_trim=90f wire_top=100f wire_bot=100f wire_out=90f wire_rst=55f wire_rst_b=55f wire_clamp=36f wire_clamp_b=36f wire_hold=36f wire_hold_b=36f wire_pr=60f wire_pr_b=60f wire_pt=60f wire_pt_b=60f wire_ibias=40f
 + wire_top_ref_b=60f wire_bot_ref=60f wire_top_pull=40f wire_bot_pull=40f wire_top_return_b=40f wire_bot_return=40f
 
 .subckt dowsecv vdd vss vp vn vcom ibias clk top bot mass out offset5 offset4 offset3 offset2 offset1 offset0
