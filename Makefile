@@ -80,7 +80,8 @@ clean:
 CROSSING_CONFIG := crossings/dowsecv.toml
 CROSSINGS := ss_4v5_125c ss_5v5_m40c ss_5v5_125c ff_4v5_m40c ff_4v5_125c ff_5v5_m40c \
 	tt_5v0_m40c tt_5v0_125c ss_passives_low ff_passives_high
-CROSSING_BENCHES := phases switches loop trim_dnl function noise startup transfer self_test self_test_modes
+CROSSING_BENCHES := phases switches loop trim_dnl function noise startup transfer self_test self_test_modes \
+	self_test_direction
 # cores of each signoff sim, while make -j 8 spreads the runs over the machine
 SIM_JOBS ?= 1
 

@@ -303,6 +303,46 @@ MIM top plate counted twice
    strip, 0.3 % of C_f. The offset units keep their full contact, because the metal 4 column that
    joins their top plates covers them anyway.
 
+Drawn OTA and sample-and-hold
+-----------------------------
+
+The notes below come from ``signoff run signoff/ota.toml`` and ``signoff run
+signoff/cds_sample_hold.toml`` (Magic and KLayout DRC, netgen LVS, Magic's extraction), and from
+the macro's benches with the three drawn blocks.
+
+Input row too far from a tap
+   The first input pair stood in one row of fingers 45 um tall inside its guard ring, and the
+   latch-up rule, which keeps every finger within 15 um of a substrate tap, failed in the middle
+   of the row. The pair now stands in two rows with a bar of the guard ring between them, and the
+   two rows take mirrored patterns so that both devices keep one centroid.
+
+Fault plate past the generator's limit
+   The Miller fault draws one plate of 35.18 um in place of fifteen of 28.7 um, and the MIM
+   generator refused it, because its default largest side is 30 um. The OTA's plate cell raises
+   the generator's limit to the plate's side, so the faulted layout draws, matches its faulted
+   netlist in LVS and gives 40.9 degrees in ota_unity at tt.
+
+Switches moved off their origin
+   A FET generated with its gate contact on one side only is placed off its cell origin by about
+   0.15 um, so pads and gate vias first landed beside their targets. The sample-and-hold script
+   keeps the offsets of the ring, gate contact and pads of each switch type in a table.
+
+Area over the plan's budget
+   The plan gave the macro 0.06 mm2. The three drawn blocks already take 0.060 mm2 (the array
+   11,619 um2, the OTA 38,386 um2 and the sample-and-hold 10,261 um2, bounding boxes), before the
+   excitation and the phase generator. The OTA's 15 Miller plates, set by the noise row, take
+   about 13,300 um2, and its two 1260 um2 input devices with their rings, dummies and the tap bar
+   most of the rest. The specification only reports area, and no block was shrunk at the cost of
+   its matching or its noise.
+
+Margin of function_corners
+   function_corners holds 17 % of its half-window at ss_cold (438 mV/pF against 425 to 575) with
+   three blocks drawn, as it did with the array alone. The row is measured at mid-scale codes
+   before the trim, so its spread is the kit's MIM spread: 557.6 / 438 is 1.273, where a window
+   with 20 % left at both ends allows 560 / 440, 1.273. No choice of C_base gives more than about
+   19.9 % at both corners, and centring the row would move the gain window's ff_hot end to within
+   0.7 code of its edge. C_base stays centred on the gain window.
+
 Real-number model
 -----------------
 

@@ -7,7 +7,8 @@ concrete failing case. The table keeps the case, its severity, the fix that was 
 plan and the circuit, and the test or run that now covers it. A second reading of the plan added
 case 8, a reading of the first cut's netlists and waveforms added cases 9 to 15, and the work on
 the real-number model, its records and the trim's reliability added cases 16 to 22. A reading of
-the self-test plan against the landed netlists added cases 23 and 24.
+the self-test plan against the landed netlists added cases 23 and 24, and the plan for drawing the
+OTA and the sample-and-hold added cases 25 and 26.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +230,27 @@ the self-test plan against the landed netlists added cases 23 and 24.
      - ``self_test_modes`` bench at every corner, pins toggled 2 us into windows and 5 ns from
        each clk edge (self_test_windows, self_test_plates, self_test_gap);
        ``tests/test_modes.py``
+   * - 25
+     - Once the OTA and the sample-and-hold have layout keys, every bench simulates their
+       extraction. The Miller fault, which patched only cells/ota.spice and had no build step, left
+       pm_reset at 70 to 84 degrees and was no longer caught, and the noise deck's probe of the hold
+       switch by instance name found nothing in the renumbered extraction, so the noise row went
+       unmeasured.
+     - blocks CI (the fault check and the noise row)
+     - The Miller fault patches layout/ota.tcl as well as the netlist and rebuilds the layout
+       (``build = "make layout"``). The noise deck names the hold switch by its nets and gate, the
+       estimate finds that nfet in the run's netlist, and a replica at the same bias gives its gds.
+       clamp_node is labelled in the layout, so the benches that probe it keep the name.
+     - The whole sign-off run with both blocks drawn, faults included (miller_tenth); the noise
+       bench's log, which names the extracted hold switch whose channel noise it replaced
+   * - 26
+     - The kit's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um,
+       so the OTA's nulling resistor (1.05 um) and tail resistor (4.23 um) could not be drawn.
+       Drawn at 1.41 um with the same length, the nulling resistor gives 569 ohm in place of
+       755 ohm (-25 %), which moves the nulling zero.
+     - blocks the OTA's layout and LVS
+     - Both resistors take drawable widths with lengths that keep their values: 1.41 by 2.125 um
+       and 5.73 by 31.61 um. The loop, noise and transfer benches were run again (design notes,
+       OTA).
+     - DRC and LVS in signoff/ota.toml; pm_reset, pm_transfer and noise with the extracted OTA at
+       every corner

@@ -18,7 +18,7 @@ RECORD_OPTIONAL = ("basis",)
 RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
 SHORT_NAMES = {"cap_array": "array", "ota": "OTA", "cds_sample_hold": "sample-and-hold"}
-SELF_TEST_BENCHES = ("self_test", "self_test_modes")
+SELF_TEST_BENCHES = ("self_test", "self_test_modes", "self_test_direction")
 MODEL_BENCHES = ("model", "model_self_test")
 # benches of a bench element alone, which simulate no cell of the macro
 BENCH_ELEMENT_BENCHES = {"sensor": "bench sensor"}

@@ -30,9 +30,9 @@ spring and the whole readout chain can be proved in service.
 |---|---|
 | phase_generator | clock buffer, non-overlapping phases, settle and drain timers from mirrored bias currents into gate-oxide capacitors, each tripped one PMOS source-gate voltage below vdd; master-slave flip-flops for the self-test pins and the self-test window from 3 t_nov to t_drain |
 | excitation | plate drivers (PMOS to vp, NMOS to vn), the offset-trim driver, whose phase follows offset[5], and each plate's self-test pull to vss and return to its reference through poly resistors |
-| ota | NMOS-input telescopic cascode (210 uA tail, 180/7 input pair), PMOS common-source second stage, 25 pF Miller capacitor with a 0.8 kohm poly nulling resistor |
+| ota | NMOS-input telescopic cascode (210 uA tail, 180/7 input pair), PMOS common-source second stage, 25 pF Miller capacitor with a 0.8 kohm poly nulling resistor; drawn in Magic (layout/ota.tcl) |
 | cap_array | C_f base (3.68 pF), gain bits of 34.1 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch; drawn in Magic (layout/cap_array.tcl) |
-| cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF) |
+| cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF); drawn in Magic (layout/cds_sample_hold.tcl) |
 
 cells/dowsecv.spice wires the blocks and carries the estimated wire loads between them. The hold
 closes about 3.6 us after clk rises, while the clamp and the reset switch are closed, so that the
@@ -42,8 +42,9 @@ timing and electrical tables are in doc/datasheet.rst.
 ## Results
 
 The figures below come from the last `signoff run` of each configuration in signoff/ and are
-written by `make datasheet`. cap_array is simulated from its extracted layout (Magic, capacitance
-only) in every row; the other four blocks are schematics with estimated wire loads. Corners: tt is
+written by `make datasheet`. cap_array, the OTA and the sample-and-hold are simulated from their
+extracted layouts (Magic, capacitance only) in every row of the macro; the excitation and the phase
+generator are schematics with estimated wire loads between the blocks. Corners: tt is
 5.0 V and 27 C; ss_cold is ss at 4.5 V and -40 C with resistors and capacitors high; ff_hot is ff
 at 5.5 V and 125 C with resistors and capacitors low. Margin is the share of the row's window left
 at the worst corner, sample or crossing: of the limit itself for a one-sided row, of the
@@ -134,13 +135,19 @@ ranges (`make crossings`), and the self-test bench once more at tt with the sens
 reversed, recorded in doc/crossings.rst. Every binding row and every self-test row holds there. The residual offset exceeds the limit of its
 stretch row (offset_stretch) at ff with 4.5 V, at both ends of the temperature range.
 
-The drawn array passes `signoff run signoff/cap_array.toml`: DRC clean in KLayout and Magic, LVS
-matched, and array_trim_dnl met over 20 mismatch samples on the extraction, with the area reported
-as array_area. The planted faults are caught: the Miller capacitor cut to a tenth fails
-pm_reset, a hold decoded as in the first cut fails the memory row, a missing via on one
-offset unit fails LVS and array_trim_dnl, and a gain decoder with its bits reversed (in the
-schematic and the layout alike, so LVS still matches) fails function_typical and moves the
-model's sensitivity at code 16 out of model_mid_scale.
+Each drawn block has a configuration of its own, in which it is DRC clean in KLayout and Magic,
+matches LVS, and meets a row on its extraction alone, with its area reported. The array meets
+array_trim_dnl over 20 mismatch samples (signoff/cap_array.toml). The OTA meets ota_stability,
+its phase margin in unity gain with the reset-phase load (benches/ota_unity.sp,
+signoff/ota.toml). The sample-and-hold meets sample_hold_gain, its held gain k into the 2 pF
+ADC within 1 % of the schematic's (benches/sample_hold.sp, signoff/cds_sample_hold.toml). The
+planted faults are caught: the Miller capacitor cut to a tenth, in the netlist and the layout
+script alike, fails pm_reset in the macro and ota_stability in the OTA's configuration, a hold
+decoded as in the first cut fails the memory row, a missing via on one offset unit fails LVS and
+array_trim_dnl, a gain decoder with its bits reversed (in the schematic and the layout alike, so
+LVS still matches) fails function_typical and moves the model's sensitivity at code 16 out of
+model_mid_scale, and a self-test direction decode that reads self_test_down inverted fails
+self_test_direction_up.
 
 The real-number SystemVerilog model in model/ (doc/model.rst) takes every parameter from block
 simulations that the model bench makes at the same corner, and is compared with a transistor
@@ -159,8 +166,9 @@ converts in one transient with self-test off, up, off and down and prints each d
 response in C_T - C_B, their ratio, the settling and the mass's excursion at the window edges.
 The self_test_modes bench toggles both pins inside windows and next to each clk edge and checks
 that windows stay whole, that at most one plate is tied to vss and that every vss-to-reference
-gap is at least 20 ns. A direction decode that reads self_test_down inverted is planted as a
-fault and fails self_test_up. The self-test flip-flops keep each bit on a capacitor and rewrite
+gap is at least 20 ns. The self_test_direction bench runs three periods, off, up and down, and
+prints which plate each mode ties to vss, so that a direction decode that reads self_test_down
+inverted fails self_test_direction_up on a short deck. The self-test flip-flops keep each bit on a capacitor and rewrite
 it every period, because static latches lost their state in ngspice's long steps
 (doc/design_notes.rst).
 
@@ -181,7 +189,9 @@ Run the tests (pytest, the model's known answers, the pending list, the drawn ar
 
     python3 -m pip install -r requirements.txt && make test
 
-`make layout` writes build/layout/cap_array.gds from layout/cap_array.tcl, `make plots` renders
+`make layout` writes the GDS of the three drawn blocks to build/layout from layout/cap_array.tcl,
+layout/ota.tcl and layout/cds_sample_hold.tcl, which share the drawing helpers of
+layout/draw.tcl, `make plots` renders
 the datasheet's curves from the last sign-off run, `make datasheet` rewrites the tables of
 doc/datasheet.rst and of this README between their generated markers from the last sign-off run
 in build/signoff, `make model-test` runs the model's self-checking testbench, and
@@ -212,7 +222,7 @@ notes).
 | model/ | real-number SystemVerilog model, its testbench for records and its self-checking testbench |
 | records/ | the configuration of the records' parameter runs, outside CI |
 | tests/ | unit tests of that code; tests/faults holds the planted faults |
-| layout/ | the Magic script of the drawn array and its plot |
+| layout/ | the Magic scripts of the drawn blocks, their shared drawing helpers and the plot script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the configuration with the passives opposite the transistors, outside CI |
 | doc/ | datasheet, design review, design notes, crossings, model |
