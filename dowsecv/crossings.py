@@ -318,11 +318,14 @@ def render(plan):
            "specification's supply, temperature and passive ranges. The transfer bench runs there too,",
            "trimmed at 27 C and 5.0 V with its ladder at the crossing and without its mismatch samples.",
            "trim_dnl keeps its 20 mismatch samples. The self-test and mode-change benches run at every",
-           "crossing, and the self-test bench once more at tt with the sensor's rest imbalance reversed.", "",
+           "crossing, and the self-test bench once more at tt with the sensor's rest imbalance reversed.",
+           "The short self-test direction deck runs at every crossing too.", "",
            "Limits are the specification's, and each status is signoff's own verdict for that run (met,",
            "missed, measured for a reported row, or not measured). A row that is not met is printed in",
-           "bold, as is the exit status of a run that failed. The netlist column says whether a figure",
-           "comes from the schematic or the extracted layout. Times are wall-clock seconds of each run.", "",
+           "bold, as is the exit status of a run that failed. The netlist column gives signoff's own",
+           "word, in which \"schematic\" means the macro's netlist with every block that",
+           "signoff/dowsecv.toml gives a layout (the array, the OTA and the sample-and-hold) simulated",
+           "from its extraction. Times are wall-clock seconds of each run.", "",
            f"These tables hold {len(runs)} runs made between {dates[0]} and {dates[-1]} (UTC).", ""]
 
     out += ["Crossings", "---------", ""]

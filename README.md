@@ -132,8 +132,11 @@ stay in every sign-off run as project rows judged at 4.5 and 5.5 V and at -40 an
 corner, together with t_drain. Each block's shortest bench, the transfer bench and the self-test
 and mode-change benches also run at the ten crossings of the supply, temperature and passive
 ranges (`make crossings`), and the self-test bench once more at tt with the sensor's rest imbalance
-reversed, recorded in doc/crossings.rst. Every binding row and every self-test row holds there. The residual offset exceeds the limit of its
-stretch row (offset_stretch) at ff with 4.5 V, at both ends of the temperature range.
+reversed, recorded in doc/crossings.rst. The runs recorded there (2026-12-21, 111 runs) simulate
+the array, the OTA and the sample-and-hold from their extractions. Every binding row and every
+self-test row holds there: pm_reset 69.7 to 96.0 degrees, noise 1.37 to 1.93 aF/rtHz, sensitivity
+498.3 to 500.8 mV/pF and offset -1.7 to 5.6 mV after the trim. The residual offset exceeds the
+limit of its stretch row (offset_stretch) at ff with 4.5 V, at both ends of the temperature range.
 
 Each drawn block has a configuration of its own, in which it is DRC clean in KLayout and Magic,
 matches LVS, and meets a row on its extraction alone, with its area reported. The array meets
