@@ -249,6 +249,13 @@ Array switches renamed by the extraction
    the deck reads gds from a replica at the same bias with drain and source shorted. The array's
    switches make about 0.03 % of the folded noise.
 
+Direction measured with parameters in the control block
+   The first self-test direction deck measured each plate's lowest level in its control block, with
+   the windows given as expressions of period, and every measure failed with "RHS invalid",
+   because the control block does not see the deck's parameters. The deck now takes each level
+   with a dot-measure whose times are brace expressions, and forms each direction flag with a
+   parameter measure.
+
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
    The session sets noaskquit and closes its input after quit.
@@ -495,3 +502,12 @@ An operating point next to a plate
    mass fall back over about eight periods, through the sensitivity steps and the baseline, and
    the bench read -1325 fF up. The sensor's force now holds each gap at no less than half its rest
    value, which the mass never nears and which leaves the stable equilibrium as the only one.
+
+Direction fault on the long bench
+   The planted direction fault failed self_test_up, so it reran the 46-period self-test bench at
+   its three corners after the benches, which took about 15 minutes of the faults check on a clean
+   clone. A three-period deck (benches/self_test_direction.sp, about 20 s a corner) now reads
+   which plate each mode ties to vss, and the fault fails its row self_test_direction_up
+   (``signoff sim signoff/dowsecv.toml self_test_direction`` on a patched copy at tt: the top plate
+   stayed at its reference in the up mode). The self-test rows keep their bench.
+

@@ -24,13 +24,6 @@ load $top_cell -silent
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# C_f plates take their top contact as a strip on the west edge: metal 4 over a whole plate
-# would be extracted as wiring to the bottom plate on top of the MIM model
-proc mim {side {coverage 100}} {
-    set cell cap_array_mim_[name $side]_[string map {+ w} $coverage]
-    return [generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side ccov $coverage]]
-}
-
 # rings of one row share their height, so that their metal strips line up as rails
 proc fet {type width ring {fingers 1}} {
     set core [expr {$type eq "n" ? 0.44 : 0.485}]

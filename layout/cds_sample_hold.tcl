@@ -10,13 +10,6 @@ load $top_cell -silent
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# top contacts are strips on one edge, because metal 4 over a whole plate is extracted as
-# wiring to the bottom plate on top of the MIM model
-proc mim {side} {
-    set cell cds_sample_hold_mim_[name $side]
-    return [generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side ccov +1]]
-}
-
 # one finger, gate contact on one side only, ring metal along the bottom
 proc fet {type width gate} {
     set parameters [list w $width l 0.5 nf 1 viagb 100 \
@@ -46,7 +39,7 @@ proc plate_x {column} {
 }
 
 # clamp capacitor, plates abutting so that their bottom plates merge into one ota_out plate
-set plate_cell [mim $clamp_side]
+set plate_cell [mim $clamp_side +1]
 foreach y $row_y {
     for {set column 0} {$column < $columns} {incr column} {
         place $plate_cell [plate_x $column] $y
@@ -90,7 +83,7 @@ set hold_left [expr {$array_right + 0.4}]
 set hold_bottom 2.0
 set hold_y [expr {$hold_bottom + ($hold_side + 0.4) / 2.0}]
 set hold_right [expr {$hold_left + $hold_width}]
-place [mim $hold_side] [expr {$hold_left + $hold_width / 2.0}] $hold_y h
+place [mim $hold_side +1] [expr {$hold_left + $hold_width / 2.0}] $hold_y h
 set hold_strip [expr {$hold_right - 0.56}]
 
 # lanes down to the ports on the bottom edge

@@ -73,3 +73,14 @@ proc lift {x y} {
     via 1 $x $y
     via 2 $x $y
 }
+
+# coverage +1 puts the top contact on a strip along one edge: metal 4 over a whole plate would be
+# extracted as wiring to the bottom plate on top of the MIM model. The generator's largest side
+# of 30 um is raised to the plate's own.
+proc mim {side {coverage 100}} {
+    set cell ${::top_cell}_mim_[name $side]_[string map {+ w} $coverage]
+    set limit [expr {max(30.0, $side)}]
+    return [generate $cell sky130_fd_pr__cap_mim_m3_1 \
+        [list w $side l $side ccov $coverage wmax $limit lmax $limit]]
+}
+

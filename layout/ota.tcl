@@ -29,14 +29,6 @@ proc resistor {width length} {
     return [generate $cell $generator [list w $width l $length viagt 100 viagb 100]]
 }
 
-# the plate takes its top contact as a strip on the west edge; metal 4 over the whole plate
-# would be extracted as wiring to the bottom plate on top of the MIM model
-proc mim {side} {
-    set cell ota_mim_[name $side]
-    return [generate $cell sky130_fd_pr__cap_mim_m3_1 \
-        [list w $side l $side ccov +1 wmax [expr {max(30.0, $side)}] lmax [expr {max(30.0, $side)}]]]
-}
-
 proc device {name type width length fingers x y {guard 1}} {
     place [fet $type $width $length $fingers $guard] $x $y
     set ::device($name) [list $type $width $length $fingers $x $y]
@@ -108,6 +100,18 @@ proc drop {x y} {
 
 proc rise {x y} {
     via 3 $x $y
+}
+
+# a cascode's gate bar to its bias line and one side of its ring to its supply line, both on m4
+proc tie {name gate_x bias_line ring_x ring_side supply_line} {
+    set y [gate_bar $name 1]
+    lift $gate_x $y
+    trunk $gate_x $y $bias_line
+    rise $gate_x $bias_line
+    set ring [ring_y $name $ring_side]
+    lift $ring_x $ring
+    trunk $ring_x $ring $supply_line
+    rise $ring_x $supply_line
 }
 
 # li to m1 on a stub outside one side of a drawn ring, clear of its tap contacts
@@ -221,14 +225,7 @@ set mirror_x -48.0
 set stage1_low [bus cascode_plus 1 -2.5 $stage1_x]
 set mirror_low [bus cascode_minus 1 2.5 $mirror_x]
 foreach name {cascode_plus cascode_minus} sign {1 -1} {
-    set y [gate_bar $name 1]
-    lift [expr {$sign * $cascode_x}] $y
-    trunk [expr {$sign * $cascode_x}] $y $bias_c_y
-    rise [expr {$sign * $cascode_x}] $bias_c_y
-    set x [expr {$sign * ($cascode_x - 2.0)}]
-    lift $x [ring_y $name -1]
-    trunk $x [ring_y $name -1] $vss_y
-    rise $x $vss_y
+    tie $name [expr {$sign * $cascode_x}] $bias_c_y [expr {$sign * ($cascode_x - 2.0)}] -1 $vss_y
 }
 
 # inputs leave at the bottom edge
@@ -322,14 +319,7 @@ strap $load_minus_y [concat [lmap index $load_fingers(b) {expr {$load_x($index) 
 set stage1_high [bus pcascode_plus 1 -5.0 $stage1_x]
 set mirror_high [bus pcascode_minus 1 4.0 $mirror_x]
 foreach name {pcascode_plus pcascode_minus} sign {1 -1} {
-    set y [gate_bar $name 1]
-    lift [expr {$sign * $pcascode_x}] $y
-    trunk [expr {$sign * $pcascode_x}] $y $bias_p_y
-    rise [expr {$sign * $pcascode_x}] $bias_p_y
-    set x [expr {$sign * ($pcascode_x - 4.0)}]
-    lift $x [ring_y $name 1]
-    trunk $x [ring_y $name 1] $vdd_y
-    rise $x $vdd_y
+    tie $name [expr {$sign * $pcascode_x}] $bias_p_y [expr {$sign * ($pcascode_x - 4.0)}] 1 $vdd_y
 }
 
 # first-stage nodes and bias_p
@@ -548,7 +538,7 @@ set pitch_x [expr {$plate_width + 1.44}]
 set pitch_y [expr {$plate_height + 1.5}]
 set array_left 84.0
 set array_bottom -43.8
-set plate_cell [mim $miller_side]
+set plate_cell [mim $miller_side +1]
 set strip_offset [expr {-$plate_width / 2.0 + 0.57}]
 set tab_offset [expr {$plate_width / 2.0 - 0.26}]
 set plate 0
