@@ -215,7 +215,9 @@ cores a whole run took 3807 s (63 minutes) on 2026-12-21, with the array, the OT
 sample-and-hold drawn, which is above the 30 minutes that CI aims at and far above the 20 minutes
 set for it. The last three runs of `make crossings` (three cores) overlapped its first seven
 minutes, in which pytest (32 s), the model's testbench and the configurations of the drawn
-blocks ran. The configurations of the array, the sample-and-hold and the OTA took about 110 s,
+blocks ran. A second run on a clean clone, after a change to the layout scripts that leaves
+their geometry unchanged and with nothing else running, took 3618 s (60 minutes), of which the
+macro's benches took 3031 s and its faults 441 s. The configurations of the array, the sample-and-hold and the OTA took about 110 s,
 20 s and 50 s. The macro's took about 3630 s, of which the benches took 3208 s and the five
 planted faults 415 s. The benches are dominated by the eleven trims of the transfer bench, 830 to
 1040 s each with every core busy, and by the self-test's transistor runs in the self_test and
