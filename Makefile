@@ -3,7 +3,7 @@ CONFIG := signoff/dowsecv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all trim test pytest layout layout-plot signoff pending plots datasheet clean crossings model-test
+.PHONY: all trim test pytest layout layout-plot signoff pending plots datasheet clean crossings model-test logic-test
 
 all: test
 
@@ -30,6 +30,14 @@ model-test:
 	iverilog -g2012 -c model/sources.f -s tb_dowsecv_model -o build/model/tb_dowsecv_model.vvp \
 		model/sensor.sv model/tb_dowsecv_model.sv
 	vvp -n build/model/tb_dowsecv_model.vvp $(foreach case,$(MODEL_CASES),+$(basename $(notdir $(case)))=$(case))
+
+# known answers of the loop logic, ending in a line 'failures = N'. A sign-off run points
+# LOGIC_BUILD at its own folder, so that runs at the same time never share a build.
+logic-test: LOGIC_BUILD ?= build/logic
+logic-test:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s tb_dowsecv_loop -o $(LOGIC_BUILD)/tb_dowsecv_loop.vvp $(wildcard logic/*.sv)
+	vvp -n $(LOGIC_BUILD)/tb_dowsecv_loop.vvp
 
 # the drawn blocks, redrawn on every call so that a fault patch takes effect; magic reports a
 # script error only by leaving the gds unwritten
@@ -142,9 +150,9 @@ parameter_command = signoff sim $(RECORD_CONFIG) parameters $(call point_argumen
 RECORD_INPUTS := $(RECORD_CONFIG) $(LAYOUTS) $(wildcard signoff/*.toml cells/*.spice \
 	benches/*.spi benches/model/*.spi) dowsecv/model.py dowsecv/blocks.py dowsecv/icarus.py
 
-.PHONY: records record-linearity record-frequency record-drift record-self-test
+.PHONY: records record-linearity record-frequency record-drift record-self-test record-closed-loop
 
-records: record-linearity record-frequency record-drift record-self-test record-noise
+records: record-linearity record-frequency record-drift record-self-test record-noise record-closed-loop
 
 # a failed run is recorded with its exit status, and the record then says that it failed
 $(RECORD_RUNS)/%.run: $(RECORD_INPUTS)
@@ -185,3 +193,34 @@ $(NOISE_RECORD_RUNS): record-noise-%: $(LAYOUTS)
 	signoff sim -j 1 $(CONFIG) noise --corner $* --samples 0 --out build/records/noise/$* \
 		> build/records/noise/$*.log 2>&1; echo $$? > build/records/noise/$*.status
 	@tail -n 3 build/records/noise/$*.log
+
+# the closed loop's noise spectra, step and overload on the model at tt, outside CI
+record-closed-loop: $(LAYOUTS)
+	rm -rf build/records/closed_loop && mkdir -p build/records
+	signoff sim -j 1 $(RECORD_CONFIG) closed_loop_records --corner tt --samples 0 --out build/records/closed_loop \
+		> build/records/closed_loop.log 2>&1 || { tail -n 20 build/records/closed_loop.log; exit 1; }
+	cp build/records/closed_loop/spec/closed_loop_records/tt/closed_loop.csv \
+		build/records/closed_loop/spec/closed_loop_records/tt/closed_loop.summary.csv doc/records/
+	$(PYTHON) -m dowsecv.closed_loop --plot doc/records/closed_loop.csv doc/plots/closed_loop.png
+
+# the loop logic from RTL to a routed and checked GDS on sky130hd, ending in its figures. A sign-off
+# run points FLOW_BUILD at its own folder, so that runs at the same time never share a build.
+FLOW_BUILD ?= build/flow
+flow_dir = $(abspath $(FLOW_BUILD))
+# yosys's abc can hang where TMPDIR is a long path and TERM is unset
+flow_make = cd $(flow_dir) && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(flow_dir)
+
+.PHONY: flow flow-report
+
+# every run starts afresh, because the flow's own dependencies miss changes to flow/config.mk
+flow:
+	rm -rf $(addprefix $(flow_dir)/,logs objects reports results flow.log report.log)
+	mkdir -p $(flow_dir)
+	$(flow_make) finish drc > $(flow_dir)/flow.log 2>&1 || { tail -n 20 $(flow_dir)/flow.log; exit 1; }
+	$(MAKE) --no-print-directory flow-report
+
+flow-report:
+	$(flow_make) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=report \
+		> $(flow_dir)/report.log 2>&1 || { cat $(flow_dir)/report.log; exit 1; }
+	grep -E '^[a-z0-9_]+ = ' $(flow_dir)/report.log

@@ -511,3 +511,61 @@ Direction fault on the long bench
    (``signoff sim signoff/dowsecv.toml self_test_direction`` on a patched copy at tt: the top plate
    stayed at its reference in the up mode). The self-test rows keep their bench.
 
+
+Closed loop
+-----------
+
+Loop filter coefficients
+   The loop balances e = code - set-point, with the decision taken one strobe after the sample
+   and the force acting in the reset half of the period after that, about 1.3 periods after the
+   sensed instant. The plant from a decision to the code was taken from the bench sensor
+   (3.2 mg, 5 kHz, Q = 0.7, d0 = 1.5 um) with the force as a 3.2 us pulse after clk rises and the
+   code as the mean of the displacement at the clamp and at clk rising. Its response to one
+   full-scale decision is 0, 0, 46, 75, 76, 63, 46, 29 codes over the first periods and 346 codes
+   in all, and its phase reaches -180 degrees at 7.7 kHz. In band the sensor is flat, so the
+   shaping must come from the filter. A second-order filter with a proportional lead left the
+   shaped quantisation noise at 0.4 to 1 ug/rtHz, and the third integrator took it to 0.3 ug/rtHz
+   with the harmonics of a linear plant below -74 dBc, so the filter is
+
+      L(z) = 2^-8 / (1 - z^-1)^3 + 2^-3 / (1 - z^-1)^2 + 1 / (1 - z^-1) + 2 + 4 (1 - z^-1)
+
+   with each weight a shift. The proportional and derivative terms are the lead that carries
+   the loop past the sensor's resonance and the delay. In a bang-bang loop the quantiser's gain
+   settles where the loop's phase crosses -180 degrees, here near 4.2 kHz, and the noise transfer
+   at that gain is -39 dB at 250 Hz with a largest gain of about 2 at the crossing. The
+   integrators saturate at 2^11, 2^14 and 2^18 codes, about twice their swing at 0.98 full
+   scale, so that the loop leaves an overload within 5 ms of its end. These figures come from a
+   per-period linear simulation of the plant made for the design, not from the model.
+
+Overload and freeze counts
+   Runs of equal decisions reach 22 periods at 0.8 full scale, 46 at 0.9 and 82 at 0.95, so the
+   overload flag rises after 64 equal decisions (1 ms), where the loop can no longer hold the
+   mass. The set-point is frozen while it is up and for 63 periods (1.008 ms) after. The 64
+   periods before the flag rises let the set-point walk by one code, 0.3 % of full scale.
+
+Set-point step
+   The set-point walks 1/64 code a period. With a full scale of about 330 codes of open-loop
+   deflection, its time constant is 330 x 64 periods, about 0.34 s, a corner near 0.47 Hz.
+
+Overload counted one strobe late
+   The first overload counter restarted at zero when the decision changed, so a run needed 65
+   equal decisions after a change and 64 from the loop's start. The loop testbench found it. The
+   counter now restarts at one.
+
+First decision and enable
+   The set-point and the decimator first took the cleared decision of the period in which the
+   loop closed, which walked the set-point down one step and put a false -1 into the first word,
+   and enable low stopped the loop one strobe late. Both now start with the filter's first
+   decision, and enable acts at the strobe that sees it.
+
+Harmonics read through the set-point's settling
+   The first harmonic figure of the closed-loop bench, from a plain FFT of the words, gave about
+   -62.5 dBc at 0.5 full scale and did not move with the filter's weights, the integrators'
+   limits or the noise. It grew worse at smaller amplitude and its bins sat on a skirt that fell
+   as 1/f from DC: the set-point, whose time constant is 0.34 s, still settles during a 0.52 s
+   record, and the rectangular window leaked that slow drift into every bin. The harmonics are
+   now read from exact bins of a Blackman-Harris windowed spectrum with the tone coherent with the
+   record, which gave -69.0 and -72.9 dBc with two seeds and -92 dBc for the second harmonic
+   without noise (model on the test parameter set of tests/cases/model/gain.parameters,
+   2^15 periods). The in-band words are then limited by their noise floor, which the sine raises
+   by about 1.5 times over the idle loop's.

@@ -8,7 +8,8 @@ plan and the circuit, and the test or run that now covers it. A second reading o
 case 8, a reading of the first cut's netlists and waveforms added cases 9 to 15, and the work on
 the real-number model, its records and the trim's reliability added cases 16 to 22. A reading of
 the self-test plan against the landed netlists added cases 23 and 24, and the plan for drawing the
-OTA and the sample-and-hold added cases 25 and 26.
+OTA and the sample-and-hold added cases 25 and 26. A reading of the closed-loop plan, with small
+behavioural loops of the reader's own, added cases 27 to 31.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +255,47 @@ OTA and the sample-and-hold added cases 25 and 26.
        OTA).
      - DRC and LVS in signoff/ota.toml; pm_reset, pm_transfer and noise with the extracted OTA at
        every corner
+   * - 27
+     - A static 0.5 full scale, or 1 g along the axis (about 5 full scale). A slow average of the
+       code taken inside the loop is held by the loop itself, so the force's DC part decays with
+       K / omega_c^3, about 1.8e6 s, and at 1 g the force stays saturated.
+     - blocks the gravity row
+     - The set-point is a slow integrator of the decisions (1/64 code a period, about 0.34 s)
+       outside the fast loop, which balances code minus set-point (logic/set_point.sv).
+     - closed_loop_model rows closed_loop_gravity_up and _down at every corner; the set-point's
+       walk in the logic testbench (logic_failures)
+   * - 28
+     - 2.5 full scale for 10 ms. The deflection carries 1.5 full scale, the slow path takes in
+       4.7 % of full scale and returns it over 0.32 s, so the word is 2.5 to 4.3 % off 20 ms
+       later.
+     - blocks the overload row
+     - The set-point is frozen while the overload flag is up (64 equal decisions) and for 63
+       periods after.
+     - closed_loop_overload at every corner; the freeze in the logic testbench
+   * - 29
+     - Enable with the filter at zero at ff_hot. The trimmed 4.04 mV offset is 16 % of full scale
+       and the imbalance's sense force another 2.6 %, both carried as force; at 1 g the loop
+       saturates for about 1.6 s.
+     - blocks the lock and every 1 g row
+     - On enable self_test stays low for 32 periods and the set-point is loaded with their mean
+       code before the loop closes. The model runs the same logic.
+     - closed_loop_gravity rows on the model; the preload in the logic testbench. The transistor
+       lock row waits for the closed loop on transistors.
+   * - 30
+     - A lock row on a 32-period running mean of two-level decisions. The mean moves in steps of
+       1/16 and wanders by the integrators' swing, and a 1 % gain difference parts the model's and
+       the transistors' decision streams after 12 periods.
+     - blocks the lock row at every corner
+     - Lock is to be judged by the mean of code minus set-point over periods 60 to 120 against the
+       readout noise of that mean, and the force's mean against the spread of 20 model seeds plus
+       2 % of full scale.
+     - not run yet: the closed loop on transistors, which comes with the drawn excitation
+   * - 31
+     - Scale factor over temperature. The self-test response, the same force over the same window,
+       moves by -2.0 % from -40 to 125 C at ss 4.5 V and by -2.1 to -2.4 % per volt of vdd,
+       against 0.4 % for t_force alone.
+     - degrades a stated figure
+     - The drift is taken from the self-test response at the crossings, about 3 % after a 27 C
+       calibration, and stated in the datasheet.
+     - closed_loop_full_scale printed at every corner from the run's own force; the self-test
+       rows of doc/crossings.rst

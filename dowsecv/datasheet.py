@@ -19,9 +19,10 @@ RECORD_HEADER = ["quantity", "where", "value", "unit"]
 SOURCES = ("model", "schematic", "schematic, array extracted", "extracted layout")
 SHORT_NAMES = {"cap_array": "array", "ota": "OTA", "cds_sample_hold": "sample-and-hold"}
 SELF_TEST_BENCHES = ("self_test", "self_test_modes", "self_test_direction")
-MODEL_BENCHES = ("model", "model_self_test")
+MODEL_BENCHES = ("model", "model_self_test", "closed_loop_model")
+CLOSED_LOOP_BENCHES = ("closed_loop_model", "logic", "flow")
 # benches of a bench element alone, which simulate no cell of the macro
-BENCH_ELEMENT_BENCHES = {"sensor": "bench sensor"}
+BENCH_ELEMENT_BENCHES = {"sensor": "bench sensor", "logic": "RTL", "flow": "routed layout of the logic"}
 SAMPLE = re.compile(r"sample [1-9]\d*")
 SETTING = re.compile(r"(\w+)=([-+.\w]+)")
 SETTING_UNITS = {"vdd": "V", "temp": "C"}
@@ -504,13 +505,21 @@ def electrical_block(sheet):
     return out + open_lines(sheet, "* ")
 
 
-def self_test_block(sheet):
-    members = [row for row in sheet.rows if row.bench in SELF_TEST_BENCHES]
+def bench_block(sheet, benches, title):
+    members = [row for row in sheet.rows if row.bench in benches]
     if not members:
-        raise ValueError("no row of the self-test benches")
+        raise ValueError(f"no row of the {title} benches")
     runs = [run for run in sheet.runs if any(row.configuration is run.configuration for row in members)]
     out = [run_line(sheet, runs), ""]
     return out + list_table(electrical_header(sheet.corners), electrical_lines(members, sheet.corners))
+
+
+def self_test_block(sheet):
+    return bench_block(sheet, SELF_TEST_BENCHES, "self-test")
+
+
+def closed_loop_block(sheet):
+    return bench_block(sheet, CLOSED_LOOP_BENCHES, "closed-loop")
 
 
 def timing_block(sheet):
@@ -660,7 +669,8 @@ def render(datasheet, readme, configs="signoff", runs="build/signoff", pending="
     documents = {}
     for path, style, blocks in (
             (datasheet, "rst", {"electrical": electrical_block(sheet), "timing": timing_block(sheet),
-                                "self-test": self_test_block(sheet), "records": records_block(records)}),
+                                "self-test": self_test_block(sheet), "closed-loop": closed_loop_block(sheet),
+                                "records": records_block(records)}),
             (readme, "md", {"results": results_block(sheet)})):
         with open(path) as handle:
             documents[path] = replace_blocks(handle.read(), blocks, style, path)

@@ -218,6 +218,20 @@ def run_spectrum(folder, kelvin, noise_file="noise.raw", switch_files="switch.*.
     return (frequency, *spectrum(vectors, switches, kelvin))
 
 
+def estimate(folder, kelvin, fs, noise="noise.raw", switches="switch.*.raw", log="run.log"):
+    """Output and input-referred densities of one noise deck's run folder, with the notes to print."""
+    figures = read_figures(os.path.join(folder, log), DECK_FIGURES)
+    frequency, psd, replaced, unused, strays = run_spectrum(folder, kelvin, noise, switches)
+    notes = [f"note: channel noise of fully-on switch {device} replaced by 4kT gds |Z|^2" for device in replaced]
+    notes += [f"note: listed switch {device} is missing from the noise run" for device in unused]
+    notes += [f"note: negative channel noise of {device} taken at its magnitude" for device in strays]
+    if unused:
+        raise ValueError(f"listed switches with no noise term: {', '.join(unused)}")
+    output, referred = input_noise(frequency, psd, figures, fs, kelvin)
+    at_100 = float(np.exp(np.interp(np.log(100.0), np.log(frequency), np.log(psd))))
+    return output, referred, at_100, notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="folded input-referred noise estimate")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -228,21 +242,11 @@ def main(argv=None):
     try:
         kelvin = corner_number("SIGNOFF_TEMP") + 273.15
         fs = corner_number("SIGNOFF_FCLK")
-        figures = read_figures(os.path.join(args.folder, args.log), DECK_FIGURES)
+        output, referred, at_100, notes = estimate(args.folder, kelvin, fs, args.noise, args.switches, args.log)
     except (OSError, ValueError) as error:
         raise SystemExit(f"noise estimate: {error}")
-
-    frequency, psd, replaced, unused, strays = run_spectrum(args.folder, kelvin, args.noise, args.switches)
-    for device in replaced:
-        print(f"note: channel noise of fully-on switch {device} replaced by 4kT gds |Z|^2")
-    for device in unused:
-        print(f"note: listed switch {device} is missing from the noise run")
-    for device in strays:
-        print(f"note: negative channel noise of {device} taken at its magnitude")
-    if unused:
-        raise SystemExit("a listed switch has no noise term")
-    output, referred = input_noise(frequency, psd, figures, fs, kelvin)
-    at_100 = float(np.exp(np.interp(np.log(100.0), np.log(frequency), np.log(psd))))
+    for line in notes:
+        print(line)
     print(f"ota_output_density_100hz_uv_rthz = {np.sqrt(at_100) * 1e6:.4f}")
     print(f"output_noise_uv_rthz = {output * 1e6:.4f}")
     print(f"input_noise_af_rthz = {referred * 1e18:.4f}")

@@ -40,7 +40,7 @@ module run;
     .moving, .c0, .imbalance, .d0, .proof_mass, .resonance, .quality, .standard_gravity,
     .acceleration, .deflection_step(deflection), .mass, .top_start, .top_target, .top_tau, .top_since,
     .bot_start, .bot_target, .bot_tau, .bot_since, .phases({reset, clamp, hold, transfer}), .c_top, .c_bot,
-    .displacement()
+    .displacement(), .impulse()
   );
 
   string settings [7] = '{"gain", "offset", "period", "low_time", "periods", "c0", "imbalance"};

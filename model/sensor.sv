@@ -11,7 +11,8 @@ module sensor (
   input real top_start, top_target, top_tau, top_since,
   input real bot_start, bot_target, bot_tau, bot_since,
   input logic [3:0] phases,
-  output real c_top = 0.0, c_bot = 0.0, displacement = 0.0
+  output real c_top = 0.0, c_bot = 0.0, displacement = 0.0,
+  output real impulse = 0.0
 );
 
   localparam real TWO_PI = 6.283185307179586;
@@ -135,6 +136,7 @@ module sensor (
         mean += 2.0 * offset * amount * tau[plate] / h * (1.0 - $exp(-h / tau[plate]))
                 + amount * amount * tau[plate] / (2.0 * h) * (1.0 - $exp(-2.0 * h / tau[plate]));
       softening += rest(plate) * mean / (d0 * d0 * gap(plate, position) ** 3);
+      impulse += direction(plate) * rest(plate) * mean * h / (2.0 * d0 * gap(plate, position) ** 2);
       constant += direction(plate) * rest(plate) * offset * offset / (2.0 * d0 * gap(plate, position) ** 2);
     end
     if (softening >= spring())

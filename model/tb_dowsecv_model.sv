@@ -73,7 +73,7 @@ module tb_dowsecv_model;
     .quality(QUALITY), .standard_gravity(STANDARD_GRAVITY), .acceleration(gravity_acceleration),
     .deflection_step(0.0), .mass(LEVEL), .top_start(LEVEL), .top_target(LEVEL), .top_tau(0.0), .top_since(0.0),
     .bot_start(LEVEL), .bot_target(LEVEL), .bot_tau(0.0), .bot_since(0.0), .phases({4{clk}} ^ probe),
-    .c_top(gravity_top), .c_bot(gravity_bot), .displacement(gravity_displacement)
+    .c_top(gravity_top), .c_bot(gravity_bot), .displacement(gravity_displacement), .impulse()
   );
 
   // the top plate 2.5 V from the mass from STEP_AT, the bottom plate at the mass's level
@@ -83,7 +83,7 @@ module tb_dowsecv_model;
     .quality(QUALITY), .standard_gravity(STANDARD_GRAVITY), .acceleration(0.0), .deflection_step(0.0),
     .mass(LEVEL), .top_start(pulled_level), .top_target(pulled_level), .top_tau(0.0), .top_since(0.0),
     .bot_start(LEVEL), .bot_target(LEVEL), .bot_tau(0.0), .bot_since(0.0), .phases({4{clk}} ^ probe),
-    .c_top(pulled_top), .c_bot(pulled_bot), .displacement(pulled_displacement)
+    .c_top(pulled_top), .c_bot(pulled_bot), .displacement(pulled_displacement), .impulse()
   );
 
   // both gaps at 5 V with no imbalance, and 1e-3 g from STEP_AT
@@ -95,7 +95,7 @@ module tb_dowsecv_model;
     .deflection_step(0.0), .mass(LEVEL), .top_start(LEVEL + SOFTENING_VOLTS),
     .top_target(LEVEL + SOFTENING_VOLTS), .top_tau(0.0), .top_since(0.0), .bot_start(LEVEL - SOFTENING_VOLTS),
     .bot_target(LEVEL - SOFTENING_VOLTS), .bot_tau(0.0), .bot_since(0.0), .phases({4{clk}} ^ probe),
-    .c_top(), .c_bot(), .displacement(softened_displacement)
+    .c_top(), .c_bot(), .displacement(softened_displacement), .impulse()
   );
 
   // self-test up and down on a slow sensor with no imbalance, the pins set 2 us after the first clk
@@ -121,7 +121,7 @@ module tb_dowsecv_model;
     .top_since(lift_top_since), .bot_start(lift_bot_start), .bot_target(lift_bot_target),
     .bot_tau(lift_bot_tau), .bot_since(lift_bot_since),
     .phases({lift_reset, lift_clamp, lift_hold, lift_transfer} ^ probe), .c_top(lift_top),
-    .c_bot(lift_bot), .displacement(lift_displacement)
+    .c_bot(lift_bot), .displacement(lift_displacement), .impulse()
   );
 
   logic sink_pin = 1'b0;
@@ -143,7 +143,7 @@ module tb_dowsecv_model;
     .top_since(sink_top_since), .bot_start(sink_bot_start), .bot_target(sink_bot_target),
     .bot_tau(sink_bot_tau), .bot_since(sink_bot_since),
     .phases({sink_reset, sink_clamp, sink_hold, sink_transfer} ^ probe), .c_top(sink_top),
-    .c_bot(sink_bot), .displacement(sink_displacement)
+    .c_bot(sink_bot), .displacement(sink_displacement), .impulse()
   );
 
   real up_sample [1:PERIODS], down_sample [1:PERIODS], add_sample [1:PERIODS];

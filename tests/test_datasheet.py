@@ -130,6 +130,21 @@ def test_self_test(project):
         render()
 
 
+def test_closed_loop(project):
+    closed_loop = block(render()["doc/datasheet.rst"], "closed-loop")
+    assert list_row("closed_loop_noise", "closed-loop noise over open-loop", "at most 1.5", "..", "1.08", "1.21",
+                    "1.11", "1.21", "ss_cold", "model") in closed_loop
+    assert list_row("logic_failures", "failed checks of the loop logic", "at most 0 (tt)", "..", "0", "..", "..",
+                    "0", "tt", "RTL") in closed_loop
+    assert "self_test_up" not in closed_loop
+
+    edit("signoff/macro.toml", 'name = "closed_loop_model"\ncell', 'name = "closed_loop_other"\ncell')
+    edit("signoff/macro.toml", "closed_loop_model.noise_ratio", "closed_loop_other.noise_ratio")
+    edit("signoff/macro.toml", "logic.failures", "closed_loop_other.failures")
+    with pytest.raises(ValueError, match="no row of the closed-loop benches"):
+        render()
+
+
 def test_records(project):
     records = block(render()["doc/datasheet.rst"], "records")
     assert "(ladder_full of 2026-12-21T09:30:00Z)" in records.strip().splitlines()[0]

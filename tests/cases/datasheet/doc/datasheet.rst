@@ -26,6 +26,13 @@ Self-test
 old self-test figures
 .. end generated: self-test
 
+Closed loop
+-----------
+
+.. begin generated: closed-loop
+old closed-loop figures
+.. end generated: closed-loop
+
 Records
 -------
 

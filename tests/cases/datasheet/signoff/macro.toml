@@ -87,3 +87,27 @@ min = 1
 corners = ["tt"]
 reason = "the trim conditions are those of tt"
 about = "offset code chosen when c_bot exceeds c_top"
+
+[[bench]]
+name = "closed_loop_model"
+cell = ["amp"]
+command = "python3 -m closed_loop"
+
+[[bench]]
+name = "logic"
+command = "make -s logic-test"
+no_corners = "RTL"
+
+[[spec]]
+name = "closed_loop_noise"
+figure = "closed_loop_model.noise_ratio"
+max = 1.5
+about = "closed-loop noise over open-loop"
+
+[[spec]]
+name = "logic_failures"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+reason = "RTL"
+about = "failed checks of the loop logic"

@@ -9,7 +9,11 @@ once after charge transfer. The difference cancels the OTA offset, its 1/f noise
 injected by the reset switch. A 5-bit sign-magnitude offset trim and a 5-bit trim of the feedback
 capacitor are set by a Python trim procedure at 27 C. With self_test set, the macro pulls the
 proof mass toward one plate in every period while it goes on converting, so that the sensor, its
-spring and the whole readout chain can be proved in service.
+spring and the whole readout chain can be proved in service. The same force closes a digital loop
+around the sensor for low-g vibration up to 250 Hz: the loop logic in logic/ (synthesisable
+SystemVerilog for the chip's 1.8 V domain, with its testbench and an OpenROAD flow on sky130hd)
+takes the ADC's code, chooses the force's direction every period and decimates the decisions to
+a 20-bit word.
 
 ```
                  vp  vn                         ibias
@@ -24,6 +28,11 @@ spring and the whole readout chain can be proved in service.
                  trim --> cap_array: offset units, C_f    |                 hold, Ch 1 pF)
                           base and gain bits, reset  -----+
                           (offset[4:0], gain[4:0])
+
+  closed loop, outside the macro (1.8 V logic, level shifters to the 5 V pins):
+  out --> ADC 16 bit --code, ready--> dowsecv_loop: set-point, loop filter, sinc3 / 32
+                                         |  --> word[19:0], word_valid, set_point, overload
+                                         +--> self_test, self_test_down
 ```
 
 | cell | contents |
@@ -33,6 +42,7 @@ spring and the whole readout chain can be proved in service.
 | ota | NMOS-input telescopic cascode (210 uA tail, 180/7 input pair), PMOS common-source second stage, 25 pF Miller capacitor with a 0.8 kohm poly nulling resistor; drawn in Magic (layout/ota.tcl) |
 | cap_array | C_f base (3.68 pF), gain bits of 34.1 fF steps, 31 offset units of 20 fF, code switches and decoders, reset switch; drawn in Magic (layout/cap_array.tcl) |
 | cds_sample_hold | clamp capacitor (16 pF), clamp switch to vcom through about 14 kohm, hold switch, hold capacitor (1 pF); drawn in Magic (layout/cds_sample_hold.tcl) |
+| dowsecv_loop (logic/) | closed-loop logic outside the macro: 32-period preload of the set-point, third-order loop filter with saturating integrators and lead, slow set-point with overload freeze, sinc3 decimator by 32 |
 
 cells/dowsecv.spice wires the blocks and carries the estimated wire loads between them. The hold
 closes about 3.6 us after clk rises, while the clamp and the reset switch are closed, so that the
@@ -169,6 +179,20 @@ planted faults are the hold decode and the self-test direction decode. Records t
 after the trim, the self-test's step response, folded noise spectrum) are in doc/records with the
 date and command of their runs, and are summarised in doc/datasheet.rst.
 
+The closed loop runs on the real-number model in the closed_loop_model bench at every corner: the
+model of the macro, the sensor that moves, an ideal 16-bit ADC over 0 to 5 V and the loop logic's
+own source in Icarus, with seeded readout noise from the noise bench's estimate at the same corner
+and the sensor's Brownian noise. It prints the full scale from the run's own force and holds the
+in-band noise (10 to 250 Hz) to 1.5 times the open loop's in the same model (closed_loop_noise),
+the harmonics of a 0.5 full-scale 40 Hz sine to -66 dBc (closed_loop_harmonics), the force's mean
+with +-1 g along the axis after five set-point time constants to 1 % of full scale
+(closed_loop_gravity_up and _down) and the recovery after 2.5 full scale for 10 ms to 20 ms
+(closed_loop_overload). The loop logic's self-checking testbench (logic/tb_dowsecv_loop.sv, row
+logic_failures) checks the preload, the filter's response, the set-point's walk and freeze, the
+overload flag, the decimator, reset and enable against answers computed from the parameters, and
+a loop filter whose decision is inverted fails it. The closed loop has not been run on the
+transistors yet.
+
 Self-test is measured on a bench sensor that moves (benches/sensor_mechanics.spi: proof mass,
 spring and damper as a mobility analogue, with the plates' electrostatic forces from the run's
 voltages), whose own deck checks it against its equations (the sensor rows). The self_test bench
@@ -204,7 +228,10 @@ layout/ota.tcl and layout/cds_sample_hold.tcl, which share the drawing helpers o
 layout/draw.tcl, `make plots` renders
 the datasheet's curves from the last sign-off run, `make datasheet` rewrites the tables of
 doc/datasheet.rst and of this README between their generated markers from the last sign-off run
-in build/signoff, `make model-test` runs the model's self-checking testbench, and
+in build/signoff, `make model-test` runs the model's self-checking testbench, `make logic-test`
+the loop logic's, `make flow` takes the loop logic through OpenROAD to a routed GDS and prints its
+slack, violations and area, `make record-closed-loop` writes the closed loop's long records on the
+model at tt (doc/records/closed_loop.csv and doc/plots/closed_loop.png), and
 `make -j 8 crossings` runs every block's bench, the transfer bench and the self-test benches at the
 ten crossings (70 minutes on 8 cores on 2026-12-21, outside CI) and writes doc/crossings.rst. `make -j 8 records` runs the model's
 parameter simulations at 29 points and the noise bench at three corners, then writes the five
@@ -233,8 +260,10 @@ The direction fault now fails a three-period deck (about 20 s a corner) in place
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level |
 | benches/ | ngspice decks, one per measurement, the shared bench environment, and the bench sensor, fixed and moving |
-| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, self-test and mode-change figures, crossings page, model bench and runner, records, datasheet tables |
-| model/ | real-number SystemVerilog model, its testbench for records and its self-checking testbench |
+| dowsecv/ | trim procedure, ladder fit, folded noise estimate, trim-array linearity, start-up settling, self-test and mode-change figures, crossings page, model bench and runner, closed-loop bench on the model, records, datasheet tables |
+| model/ | real-number SystemVerilog model, its testbench for records, its closed-loop testbench and its self-checking testbench |
+| logic/ | the closed loop's synthesisable logic (top dowsecv_loop) and its self-checking testbench |
+| flow/ | the OpenROAD flow of the loop logic on sky130hd and its report script |
 | records/ | the configuration of the records' parameter runs, outside CI |
 | tests/ | unit tests of that code; tests/faults holds the planted faults |
 | layout/ | the Magic scripts of the drawn blocks, their shared drawing helpers and the plot script |
