@@ -569,3 +569,10 @@ Harmonics read through the set-point's settling
    without noise (model on the test parameter set of tests/cases/model/gain.parameters,
    2^15 periods). The in-band words are then limited by their noise floor, which the sine raises
    by about 1.5 times over the idle loop's.
+
+Filter error in whole codes
+   To save area, the filter once took its error in whole codes, with the set-point's six fraction
+   bits dropped. The set-point's 1/64-code walk then reached the filter as a slow one-code
+   staircase inside the band, and the closed-loop noise ratio rose from 1.09 to 1.78 (model on the
+   test parameter set, 2^15 periods, seed 1). The error keeps the fraction, and only the stored
+   width of each integrator follows its limit.

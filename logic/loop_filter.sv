@@ -20,7 +20,15 @@ module loop_filter #(
 
   typedef logic signed [STATE_WIDTH-1:0] state_t;
 
-  state_t first, second, third, last_error;
+  // each integrator is stored only as wide as its limit
+  localparam int FIRST_WIDTH = $clog2(FIRST_LIMIT) + 2;
+  localparam int SECOND_WIDTH = $clog2(SECOND_LIMIT) + 2;
+  localparam int THIRD_WIDTH = $clog2(THIRD_LIMIT) + 2;
+
+  logic signed [FIRST_WIDTH-1:0] first;
+  logic signed [SECOND_WIDTH-1:0] second;
+  logic signed [THIRD_WIDTH-1:0] third;
+  logic signed [ERROR_WIDTH-1:0] last_error;
   state_t first_next, second_next, third_next, extended, filtered;
 
   function automatic state_t saturate(input state_t value, input state_t limit);
@@ -34,11 +42,11 @@ module loop_filter #(
   // three saturating integrators with proportional and derivative lead
   always_comb begin
     extended = state_t'(error);
-    first_next = saturate(first + extended, state_t'(FIRST_LIMIT));
-    second_next = saturate(second + first_next, state_t'(SECOND_LIMIT));
-    third_next = saturate(third + second_next, state_t'(THIRD_LIMIT));
+    first_next = saturate(state_t'(first) + extended, state_t'(FIRST_LIMIT));
+    second_next = saturate(state_t'(second) + first_next, state_t'(SECOND_LIMIT));
+    third_next = saturate(state_t'(third) + second_next, state_t'(THIRD_LIMIT));
     filtered = (third_next >>> THIRD_SHIFT) + (second_next >>> SECOND_SHIFT) + first_next
-               + (extended <<< PROPORTIONAL_SHIFT) + ((extended - last_error) <<< DERIVATIVE_SHIFT);
+               + (extended <<< PROPORTIONAL_SHIFT) + ((extended - state_t'(last_error)) <<< DERIVATIVE_SHIFT);
   end
 
   // a code above the set-point pulls the mass toward the bottom plate
@@ -56,10 +64,10 @@ module loop_filter #(
       last_error <= '0;
       down <= 1'b0;
     end else begin
-      first <= first_next;
-      second <= second_next;
-      third <= third_next;
-      last_error <= extended;
+      first <= FIRST_WIDTH'(first_next);
+      second <= SECOND_WIDTH'(second_next);
+      third <= THIRD_WIDTH'(third_next);
+      last_error <= error;
       down <= filtered > 0;
     end
 
@@ -78,7 +86,7 @@ module loop_filter #(
     end else begin
       last_down <= down;
       if (down != last_down)
-        same <= 1'b1;
+        same <= COUNT_WIDTH'(1);
       else if (same < COUNT_WIDTH'(OVERLOAD_PERIODS))
         same <= same + 1'b1;
     end

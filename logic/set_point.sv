@@ -18,12 +18,12 @@ module set_point #(
 );
 
   localparam int WIDTH = CODE_WIDTH + FRACTION;
-  localparam int SUM_WIDTH = CODE_WIDTH + $clog2(PRELOAD_PERIODS) + FRACTION;
+  localparam int SUM_WIDTH = CODE_WIDTH + $clog2(PRELOAD_PERIODS);
   localparam logic [WIDTH-1:0] TOP = '1;
 
   // preload: the mean code of the open-loop periods
   logic [SUM_WIDTH-1:0] sum;
-  logic [SUM_WIDTH-1:0] mean;
+  logic [WIDTH-1:0] mean;
 
   always_ff @(posedge clk or posedge reset)
     if (reset)
@@ -33,7 +33,7 @@ module set_point #(
     else
       sum <= '0;
 
-  assign mean = ((sum + SUM_WIDTH'(code)) << FRACTION) >> $clog2(PRELOAD_PERIODS);
+  assign mean = WIDTH'({sum + SUM_WIDTH'(code), FRACTION'(0)} >> $clog2(PRELOAD_PERIODS));
 
   // frozen while overloaded and for FREEZE_PERIODS after
   localparam int FREEZE_WIDTH = $clog2(FREEZE_PERIODS + 1);
@@ -59,7 +59,7 @@ module set_point #(
     else if (clear)
       value <= '0;
     else if (load)
-      value <= WIDTH'(mean);
+      value <= mean;
     else if (walk && !frozen) begin
       if (down && value <= TOP - WIDTH'(STEP))
         value <= value + WIDTH'(STEP);
