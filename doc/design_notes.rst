@@ -576,3 +576,16 @@ Filter error in whole codes
    staircase inside the band, and the closed-loop noise ratio rose from 1.09 to 1.78 (model on the
    test parameter set, 2^15 periods, seed 1). The error keeps the fraction, and only the stored
    width of each integrator follows its limit.
+
+Loop logic larger than its area row
+   The first loop logic routed to a die of 0.0357 mm2 at 60 % core utilisation and 0.0306 mm2 at
+   70 %, against a row of 0.02 mm2. Synthesis alone gave 21,791 um2 of sky130hd cells, a third of
+   it in 256 flip-flops with reset. Storing each integrator only as wide as its limit, building the
+   preload sum without the fraction bits and replacing the sinc3's three integrators and three
+   combs with three polyphase accumulators (whose words were compared with the old decimator's on
+   20,000 random strobes and agree on every one) brought it to 19,988 um2, and the die to
+   0.0290 mm2 at 70 % and 0.0254 mm2 at 80 % (``make flow``, 2026-12-21, setup and hold met, no DRC
+   or antenna violation). Below that, the 230 flip-flops and the filter's 28-bit sums, which keep
+   the set-point's six fraction bits (see the note on whole codes), leave no room at a 1 MHz strobe
+   with no faster clock to run the arithmetic serially. The row stays pending with these three
+   attempts.
