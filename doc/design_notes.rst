@@ -256,6 +256,25 @@ Direction measured with parameters in the control block
    with a dot-measure whose times are brace expressions, and forms each direction flag with a
    parameter measure.
 
+Trim points longer than they need
+   A trim took 481 s at tt with the machine otherwise idle, 61 % of it in ten points of four
+   periods each and 38 % in the ladder of five periods a rung, and the eleven trims of a sign-off
+   run made up most of its time. The operating point of each point lies in a reset half, so the
+   first held sample is already settled: the samples of periods 1 to 4 agree to 20 to 60 uV, and
+   each rung is settled at its first sample. A point now runs two periods, the second giving the
+   figure and the first the settle check, and a rung three. The trim took 240 s, and against four
+   periods and five a rung the figures moved by at most 20 uV of offset, 0.004 mV/pF of
+   sensitivity, 0.0003 % of nonlinearity and 0.006 of a gain code at tt, ss_cold, ff_hot, the worst
+   mismatch sample and the reversed imbalance. A larger maximum time step (400 ns or 1 us) was
+   rejected, because it moved held samples by up to 330 uV, and ngspice's interpolated output
+   because it reads the held sample across the ADC's reset edge.
+
+Bench order
+   A sign-off run starts a bench's runs in the order of the first row that needs them, with the
+   locked file's rows first, not in the order of the benches. The rows of the longest project
+   benches (the closed loop on the model, the flow, the self-test benches and the reversed trim)
+   now come first among the project rows.
+
 A trim process that never quit
    ngspice asked for confirmation before quitting with unsaved plots, and the trim waited for it.
    The session sets noaskquit and closes its input after quit.

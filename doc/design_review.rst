@@ -123,7 +123,7 @@ behavioural loops of the reader's own, added cases 27 to 31.
        rung leaves in the next.
      - degrades coverage
      - After the trim the ladder runs as one transient, -2 to +2 pF in 1 pF steps applied in the
-       reset half, five periods a step. The last sample of each rung makes the fit and the first
+       reset half, three periods a step. The last sample of each rung makes the fit and the first
        sample after each step gives the memory.
      - ``transfer`` bench; ``tests/test_trim.py`` with a synthetic ladder that keeps 5.8 % memory
    * - 14

@@ -8,6 +8,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.signal import welch
@@ -42,6 +43,7 @@ RECOVERY_WORDS = 8            # running mean over the band: 4.1 ms, first null a
 LONG_RECORD = 2 ** 17
 STEP_PERIODS = 4096
 RECORD_COMMAND = "make record-closed-loop"
+PARALLEL_RUNS = 4             # Icarus runs at once; each is a single thread
 COLUMNS = ("n", "code", "self_test", "down", "valid", "word", "set_point", "impulse", "window_on",
            "window_down")
 
@@ -185,29 +187,35 @@ def figures(run, period, mechanics):
     closed_noise = band_density(words(idle, SETTLE), word_rate) * scale
     print(f"full_scale_g = {scale:.4f}")
 
-    codes_per_g, open_noise, _ = open_loop(run, scale, rate)
-    print(f"open_loop_codes_per_g = {codes_per_g:.1f}")
-    print(f"open_loop_noise_ug_rthz = {open_noise * 1e6:.3f}")
-    print(f"closed_loop_noise_ug_rthz = {closed_noise * 1e6:.3f}")
-    print(f"noise_ratio = {closed_noise / open_noise:.3f}")
+    # the runs that need only the full scale, side by side
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        opened = pool.submit(open_loop, run, scale, rate)
+        sines = [(name, pool.submit(run, sine=fraction * scale))
+                 for fraction, name in ((0.5, "harmonic_half_dbc"), (0.8, "harmonic_08_dbc"))]
+        overloaded = pool.submit(overload, run, scale, period)
+        codes_per_g, open_noise, _ = opened.result()
 
-    # harmonics of a 40 Hz sine
-    for fraction, name in ((0.5, "harmonic_half_dbc"), (0.8, "harmonic_08_dbc")):
-        sine = run(sine=fraction * scale)
-        print(f"{name} = {harmonic_dbc(words(sine, SETTLE), SINE_CYCLES):.2f}")
+        # gravity, both signs, after five set-point time constants
+        tau_periods = codes_per_g * scale * 2 ** SET_POINT_FRACTION
+        wait = int(GRAVITY_TAUS * tau_periods)
+        gravity = [(name, pool.submit(run, static=float(sign), periods=wait + RECORD))
+                   for sign, name in ((1, "up"), (-1, "down"))]
 
-    # gravity, both signs, after five set-point time constants
-    tau_periods = codes_per_g * scale * 2 ** SET_POINT_FRACTION
-    wait = int(GRAVITY_TAUS * tau_periods)
-    for sign, name in ((1, "up"), (-1, "down")):
-        record = run(static=float(sign), periods=wait + RECORD)
-        force = words(record, wait)
-        print(f"gravity_{name}_force_pct = {np.mean(force) * 100:.3f}")
-        print(f"gravity_{name}_noise_ratio = {band_density(force, word_rate) * scale / open_noise:.3f}")
-        print(f"gravity_{name}_set_point_codes = {record['set_point'][-1] / 2 ** SET_POINT_FRACTION:.1f}")
-    print(f"set_point_tau_s = {tau_periods * period:.3f}")
+        print(f"open_loop_codes_per_g = {codes_per_g:.1f}")
+        print(f"open_loop_noise_ug_rthz = {open_noise * 1e6:.3f}")
+        print(f"closed_loop_noise_ug_rthz = {closed_noise * 1e6:.3f}")
+        print(f"noise_ratio = {closed_noise / open_noise:.3f}")
+        for name, sine in sines:
+            print(f"{name} = {harmonic_dbc(words(sine.result(), SETTLE), SINE_CYCLES):.2f}")
+        for name, future in gravity:
+            record = future.result()
+            force = words(record, wait)
+            print(f"gravity_{name}_force_pct = {np.mean(force) * 100:.3f}")
+            print(f"gravity_{name}_noise_ratio = {band_density(force, word_rate) * scale / open_noise:.3f}")
+            print(f"gravity_{name}_set_point_codes = {record['set_point'][-1] / 2 ** SET_POINT_FRACTION:.1f}")
+        print(f"set_point_tau_s = {tau_periods * period:.3f}")
+        undisturbed, disturbed = overloaded.result()
 
-    undisturbed, disturbed = overload(run, scale, period)
     recovery = recovery_time(disturbed, undisturbed, 1 / word_rate, int(math.ceil(OVERLOAD_TIME * word_rate)))
     print(f"overload_recovery_ms = {recovery * 1e3:.2f}")
 

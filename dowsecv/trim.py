@@ -24,7 +24,7 @@ TARGET = 0.5e12            # V/F, 500 mV/pF
 STEP = 1e-12               # two-point step, F
 BASE_STEPS = 3.681e-12 / 34.1e-15   # C_base in gain steps
 LADDER = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12)
-DWELL = 5                  # periods a ladder rung
+DWELL = 3                  # periods a ladder rung
 WINDOW = (-0.5, 2 ** GAIN_BITS - 0.5)   # computed gain code that rounds into 0..31
 PROGRESS = "progress.txt"
 
@@ -336,7 +336,9 @@ def main(argv=None):
     parser.add_argument("--vcom", type=float, default=float(os.environ.get("SIGNOFF_VCOM", "2.5")))
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "62.5e3")))
     parser.add_argument("--imbalance", default="300f", help="rest c_top - c_bot of the bench sensor")
-    parser.add_argument("--periods", type=int, default=4, help="clock periods simulated per point")
+    # two periods a point: the operating point lies in a reset half, so the first held sample is
+    # already settled and serves to check the second
+    parser.add_argument("--periods", type=int, default=2, help="clock periods simulated per point")
     parser.add_argument("--trim-only", action="store_true")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:

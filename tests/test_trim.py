@@ -137,7 +137,7 @@ def test_ladder_profile_applies_every_rung_in_a_reset_half():
     words = trim.ladder_profile().split()
     levels = [word for word in words[1::2]]
     assert levels[0] == "{-2*ladder}" and levels[-1] == "{2*ladder}"
-    assert words[2] == "{5*period+2u}" and words[-2] == "{20*period+2u+100n}"
+    assert words[2] == "{3*period+2u}" and words[-2] == "{12*period+2u+100n}"
 
 
 def test_read_rungs():
