@@ -499,10 +499,28 @@ plate or an edge taken for the other moves a known answer. tests/test_model.py a
 the model with both gaps at 1.25 V, the self-test's pins through the runner, and the stimulus
 errors.
 
+Closed loop
+-----------
+
+model/closed_loop.sv runs the model in closed loop with the loop logic of logic/, compiled from
+the same files that the flow synthesises. At each clk rise it takes ``out`` 1 us after the edge,
+adds a normal deviate of the readout noise, quantises it to 16 bits over 0 to 5 V and raises the
+ready strobe 3 us later. The sensor's acceleration is updated at every clk edge with the static
+and sine inputs, an overload pulse and a Brownian deviate drawn once a period, whose standard
+deviation a_n / sqrt(2 T) gives the one-sided density a_n = sqrt(4 k T b) / m. Both deviates come
+from seeded $dist_normal draws. The sensor also integrates the plates' electrostatic impulse,
+which the testbench prints for each period with the window that the pins set at the clk fall
+before it, so that the full scale is half the difference of the mean impulse of up and down
+windows over the period, in g. Every setting is a plusarg, and a missing one stops the run.
+dowsecv/closed_loop.py writes the parameters and the noise estimate at the corner, runs the
+testbench and computes the closed-loop figures.
+
 Limits
 ------
 
-The model has no noise, no slewing and no OTA offset, which cancels in the CDS difference. The
+The model has no noise of its own, no slewing and no OTA offset, which cancels in the CDS
+difference. The closed-loop testbench adds the readout and Brownian noise at the sample and the
+sensor. The
 share r leaves out the ADC capacitor, which joins the clamp node at clk falling in the circuit
 and would lower r further. A hold that closes after the clamp opens, as in the first cut, is
 refused rather than modelled.

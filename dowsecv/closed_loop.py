@@ -26,7 +26,6 @@ BENCH_SOURCE = os.path.join(icarus.MODEL, "closed_loop.sv")
 BOLTZMANN = 1.380649e-23
 GAIN_CODE = 16
 OFFSET_CODE = -15
-PRELOAD = 32
 SETTLE = 2048                 # periods from enable before a record starts
 RECORD = 2 ** 15
 DECIMATION = 32
