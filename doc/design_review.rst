@@ -299,3 +299,9 @@ behavioural loops of the reader's own, added cases 27 to 31.
        calibration, and stated in the datasheet.
      - closed_loop_full_scale printed at every corner from the run's own force; the self-test
        rows of doc/crossings.rst
+   * - 32
+     - An ADC that starts each track from its last sample carries part of it into the next
+       sample.
+     - misleads the choice of ADC
+     - The documents name the ADC's reset to vcom.
+     - not simulated

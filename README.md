@@ -46,8 +46,9 @@ a 20-bit word.
 
 cells/dowsecv.spice wires the blocks and carries the estimated wire loads between them. The hold
 closes about 3.6 us after clk rises, while the clamp and the reset switch are closed, so that the
-hold capacitor and `out` return to vcom and no sample survives into the next period. Pins,
-timing and electrical tables are in doc/datasheet.rst.
+hold capacitor and `out` return to vcom and no sample survives on the macro's own nodes into the
+next period. The figures below assume that the ADC returns its capacitor to vcom in the reset
+half, as the testbenches' ADC does. Pins, timing and electrical tables are in doc/datasheet.rst.
 
 ## Results
 
