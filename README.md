@@ -265,19 +265,21 @@ ten crossings (70 minutes on 8 cores on 2026-12-21, outside CI) and writes doc/c
 parameter simulations at 29 points and the noise bench at three corners, then writes the five
 records in doc/records and their plots (about 10 minutes on 8 cores, outside CI).
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8
-cores and nothing else running, a whole run took 2911 s (49 minutes) on 2026-12-21, which is above
-the 40 minutes set for it and the 30 minutes that CI aims at. pytest, the model's testbench and the
-configurations of the array, the sample-and-hold and the OTA took about 3 minutes (67, 11 and
-53 s for the three configurations). The macro's configuration took the rest: its benches 2332 s
-and its six planted faults 428 s. The longest runs inside it, each with every core busy, were the
-loop logic's flow (about 27 minutes on two cores, most of it in detailed routing), the self-test
-benches on transistors (self_test, model_self_test and self_test_modes, 9 to 13 minutes a
-corner), the closed loop on the model (10 to 11 minutes a corner) and the twelve trims of the
-transfer benches (4 to 6 minutes each). Each trim point now runs two periods and each ladder rung
-three, which halved a trim (481 s to 240 s at tt alone) with every figure within 20 uV of offset
-and 0.004 mV/pF of sensitivity of the longer runs (doc/design_notes.rst). On this machine a bench
-under a full load runs about three times as long as alone.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores
+and nothing else running, a whole run took 2911 s (49 minutes) on 2026-12-21, which is above the 40
+minutes set for it and the 30 minutes that CI aims at. pytest, the model's testbench and the
+configurations of the array, the sample-and-hold and the OTA took about 3 minutes (67, 11 and 53 s
+for the three configurations). The macro's configuration took the rest: its benches 2332 s and its
+six planted faults 428 s. The longest runs inside it, each with every core busy, were the loop
+logic's flow (about 27 minutes on two cores, most of it in detailed routing), the self-test benches
+on transistors (self_test, model_self_test and self_test_modes, 9 to 13 minutes a corner), the
+closed loop on the model (10 to 11 minutes a corner) and the twelve trims of the transfer benches
+(4 to 6 minutes each). In a clean-clone run on 2026-12-22 the flow started 18 minutes in, beside
+the self-test and closed-loop benches, and its 30-minute time-out ended it in its third pass of
+detailed routing, so the flow bench now allows 60 minutes. Each trim point now runs two periods and
+each ladder rung three, which halved a trim (481 s to 240 s at tt alone) with every figure within
+20 uV of offset and 0.004 mV/pF of sensitivity of the longer runs (doc/design_notes.rst). On this
+machine a bench under a full load runs about three times as long as alone.
 
 ## Layout of the project
 
