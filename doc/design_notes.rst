@@ -608,3 +608,11 @@ Loop logic larger than its area row
    the set-point's six fraction bits (see the note on whole codes), leave no room at a 1 MHz strobe
    with no faster clock to run the arithmetic serially. The row stays pending with these three
    attempts.
+
+Flow ended by its time-out
+   In a clean-clone CI run on 2026-12-22 the loop logic's flow started 18 minutes into the macro's
+   sign-off, when every core already held an ngspice bench, and its 30-minute time-out ended it in
+   the third pass of detailed routing, after antenna repair. Its rows come after the locked file's
+   rows (see Bench order), so it starts only when every bench of those rows has started. The bench
+   now allows 60 minutes. The next clean-clone run finished the flow in 30.5 minutes with the same
+   figures, against about 27 minutes on 2026-12-21.

@@ -274,12 +274,12 @@ six planted faults 428 s. The longest runs inside it, each with every core busy,
 logic's flow (about 27 minutes on two cores, most of it in detailed routing), the self-test benches
 on transistors (self_test, model_self_test and self_test_modes, 9 to 13 minutes a corner), the
 closed loop on the model (10 to 11 minutes a corner) and the twelve trims of the transfer benches
-(4 to 6 minutes each). In a clean-clone run on 2026-12-22 the flow started 18 minutes in, beside
-the self-test and closed-loop benches, and its 30-minute time-out ended it in its third pass of
-detailed routing, so the flow bench now allows 60 minutes. Each trim point now runs two periods and
-each ladder rung three, which halved a trim (481 s to 240 s at tt alone) with every figure within
-20 uV of offset and 0.004 mV/pF of sensitivity of the longer runs (doc/design_notes.rst). On this
-machine a bench under a full load runs about three times as long as alone.
+(4 to 6 minutes each). In a clean-clone run on 2026-12-22 (3261 s in all) the flow took 30.5
+minutes, so its bench allows 60 minutes (design notes, closed loop). Each trim point now runs two
+periods and each ladder rung three, which halved a trim (481 s to 240 s at tt alone) with every
+figure within 20 uV of offset and 0.004 mV/pF of sensitivity of the longer runs
+(doc/design_notes.rst). On this machine a bench under a full load runs about three times as long as
+alone.
 
 ## Layout of the project
 
